@@ -1,0 +1,1 @@
+"""Measurement code for the Borlag true-time-delay macro."""

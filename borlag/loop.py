@@ -1,0 +1,106 @@
+from pathlib import Path
+
+import numpy as np
+
+from borlag.data import MeasurementError, read_vectors
+from borlag.sparams import delay_at
+
+STATES = ("ref", "b0", "b1", "b2", "b3")
+DIVISION = 8
+SETTLED = 0.02  # a period within 2% of the final one counts as settled
+LEAST_DIVIDED = 4  # divided periods needed to call the ratio exact
+
+
+def rising_edges(time, value, vdd):
+    """Times where the signal crosses vdd/2 upward after a full swing (below 20% of vdd, then above 80%)."""
+    low, middle, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
+    edges, armed = [], False
+    for index in range(1, len(value)):
+        if value[index] < low:
+            armed = True
+        elif armed and value[index] > high:
+            armed = False
+            crossing = index
+            while crossing > 0 and value[crossing - 1] > middle:
+                crossing -= 1
+            if crossing == 0:
+                continue
+            t0, t1, v0, v1 = time[crossing - 1], time[crossing], value[crossing - 1], value[crossing]
+            edges.append(t0 + (middle - v0) * (t1 - t0) / (v1 - v0))
+    return np.array(edges)
+
+
+def settled_period(edges):
+    """Mean period over the second half of the edges, and the first edge from which every period is settled."""
+    if len(edges) < 8:
+        raise MeasurementError(f"only {len(edges)} full-swing edges")
+    half = len(edges) // 2
+    period = (edges[-1] - edges[half]) / (len(edges) - 1 - half)
+    periods = np.diff(edges)
+    unsettled = np.nonzero(np.abs(periods / period - 1) > SETTLED)[0]
+    first = 0 if len(unsettled) == 0 else unsettled[-1] + 1
+    if first >= half:
+        raise MeasurementError("the oscillation does not settle within the first half of the run")
+    return period, edges[first]
+
+
+def divides_exactly(clock_edges, divided_edges, after):
+    """Whether every divided period after `after` spans exactly DIVISION clock periods."""
+    divided = divided_edges[divided_edges > after]
+    if len(divided) < LEAST_DIVIDED + 1:
+        return False
+    counts = [np.sum((clock_edges > start) & (clock_edges <= stop)) for start, stop in zip(divided[:-1], divided[1:])]
+    return all(count == DIVISION for count in counts)
+
+
+def read_loop(path, vdd):
+    time, (clock, divided, cal) = read_vectors(path, 3)
+    starts = rising_edges(time, cal, vdd)
+    if len(starts) != 1:
+        raise MeasurementError(f"{path}: cal must rise once, it rises {len(starts)} times")
+    clock_edges = rising_edges(time, clock, vdd)
+    clock_edges = clock_edges[clock_edges > starts[0]]
+    period, settled_at = settled_period(clock_edges)
+    return {"period": period, "startup": settled_at - starts[0],
+            "divides": divides_exactly(clock_edges, rising_edges(time, divided, vdd), settled_at)}
+
+
+def read_delay_response(path):
+    frequency, (s21,) = read_vectors(path, 1, complex_values=True)
+    return frequency, s21
+
+
+def bit_errors(loops, responses):
+    """Bit delay from the periods against the group-delay difference at the bit state's own loop frequency, in seconds."""
+    errors = {}
+    for state in STATES[1:]:
+        from_periods = (loops[state]["period"] - loops["ref"]["period"]) / 2
+        frequency = 1 / loops[state]["period"]
+        from_group_delay = delay_at(*responses[state], frequency) - delay_at(*responses["ref"], frequency)
+        errors[state] = (from_periods, from_group_delay)
+    return errors
+
+
+def measure(folder, vdd):
+    folder = Path(folder)
+    loops, values, notes = {}, {}, []
+    for state in STATES:
+        try:
+            loops[state] = read_loop(folder / f"loop_{state}.dat", vdd)
+        except MeasurementError as error:
+            notes.append(f"{state}: no steady loop ({error})")
+    responses = {state: read_delay_response(folder / f"gd_{state}.dat") for state in STATES}
+
+    values["states_oscillating"] = sum(loop["divides"] for loop in loops.values())
+    for state, loop in loops.items():
+        values[f"period_{state}_ps"] = loop["period"] * 1e12
+    if len(loops) == len(STATES):
+        values["startup_ns"] = max(loop["startup"] for loop in loops.values()) * 1e9
+        errors = bit_errors(loops, responses)
+        for state, (from_periods, from_group_delay) in errors.items():
+            values[f"bit_{state}_loop_ps"] = from_periods * 1e12
+            values[f"bit_{state}_gd_ps"] = from_group_delay * 1e12
+        values["bit_error_ps"] = max(abs(a - b) for a, b in errors.values()) * 1e12
+    else:
+        notes.append("startup_ns and bit_error_ps are not given, since a state has no steady loop")
+    return values, notes

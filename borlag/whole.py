@@ -1,0 +1,147 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from borlag.data import MeasurementError, read_vectors
+from borlag.loop import rising_edges
+
+STATES = ("ref", "b0", "b1", "b2", "b3")
+GATE_CYCLES = 8  # gate_short
+CLOCK_PERIOD = 5e-9
+COUNT_TOLERANCE = 1
+LEAST_PERIODS = 3
+LOGIC_ESTIMATE = Path(__file__).resolve().parent.parent / "build" / "logic" / "power.txt"
+
+
+def read_logic_estimate(path):
+    """Sequencer current in mA from the power report's `idd_logic_est_ma = VALUE` line."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror} (made by `make logic-power`)") from error
+    for line in lines:
+        name, _, value = line.partition("=")
+        if name.strip() == "idd_logic_est_ma":
+            try:
+                current = float(value)
+            except ValueError as error:
+                raise MeasurementError(f"{path}: unreadable estimate '{value.strip()}'") from error
+            if not np.isfinite(current) or current <= 0:
+                raise MeasurementError(f"{path}: estimate {current} mA is not a positive current")
+            return current
+    raise MeasurementError(f"{path}: no idd_logic_est_ma line")
+
+
+def falling_edge(time, value, vdd, after):
+    """First crossing of vdd/2 downward after `after`, or None."""
+    index = np.nonzero((time > after) & (value < vdd / 2))[0]
+    if len(index) == 0:
+        return None
+    index = index[0]
+    t0, t1, v0, v1 = time[index - 1], time[index], value[index - 1], value[index]
+    return t0 + (vdd / 2 - v0) * (t1 - t0) / (v1 - v0)
+
+
+def stored_counts(time, strobe, state, count, vdd):
+    """Time, state and count of every strobe, read half a bench-clock period after its rising edge."""
+    stores = []
+    for edge in rising_edges(time, strobe, vdd):
+        at = edge + CLOCK_PERIOD / 2
+        if at > time[-1]:
+            raise MeasurementError(f"the run ends inside the strobe at {edge * 1e9:.2f} ns")
+        index = float(np.interp(at, time, state))
+        value = float(np.interp(at, time, count))
+        if abs(index - round(index)) > 1e-6 or abs(value - round(value)) > 1e-6:
+            raise MeasurementError(f"state {index:g} and count {value:g} at {at * 1e9:.2f} ns are not whole numbers")
+        if not 0 <= round(index) < len(STATES) or value < 0:
+            raise MeasurementError(f"state {index:g} or count {value:g} at {at * 1e9:.2f} ns is out of range")
+        stores.append((edge, int(round(index)), int(round(value))))
+    return stores
+
+
+def divided_period(edges, start, stop):
+    """Mean period of the divided-clock edges in the later half of (start, stop), after the state has settled."""
+    inside = edges[(edges > start) & (edges < stop)]
+    later = inside[len(inside) // 2:]
+    if len(later) < LEAST_PERIODS + 1:
+        raise MeasurementError(f"{len(inside)} divided-clock edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return (later[-1] - later[0]) / (len(later) - 1)
+
+
+def mean_over(time, value, start, stop):
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(grid, time, value)
+    return np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (stop - start)
+
+
+def measure(folder, vdd, logic_file=None):
+    folder = Path(folder)
+    time, (divided, cal, strobe, state, count, idd) = read_vectors(folder / "whole.dat", 6)
+    logic = read_logic_estimate(logic_file or LOGIC_ESTIMATE)
+    values, notes = {}, []
+
+    # CALIBRATION INTERVAL
+    starts = rising_edges(time, cal, vdd)
+    if len(starts) != 1:
+        raise MeasurementError(f"cal must rise once, it rises {len(starts)} times")
+    start = starts[0]
+    stop = falling_edge(time, cal, vdd, start)
+    if stop is None:
+        stop = time[-1]
+        notes.append("cal is still high at the end of the run")
+
+    # COUNTS
+    divided_edges = rising_edges(time, divided, vdd)
+    passed = 0
+    previous = start
+    for order, (edge, index, counted) in enumerate(stored_counts(time, strobe, state, count, vdd)):
+        name = STATES[index]
+        if index != order:
+            notes.append(f"count {order} belongs to state {name}, so it is not taken")
+            previous = edge
+            continue
+        expected = GATE_CYCLES * divided_period(divided_edges, previous, edge) / CLOCK_PERIOD
+        values[f"count_{name}"] = counted
+        values[f"count_{name}_expected"] = expected
+        if abs(counted - expected) <= COUNT_TOLERANCE:
+            passed += 1
+        else:
+            notes.append(f"state {name} counts {counted}, its divided clock gives {expected:.2f}")
+        previous = edge
+    values["cal_states"] = passed
+
+    # SUPPLY CURRENT
+    analog = mean_over(time, idd, start, stop) * 1e3
+    values["idd_cal_ma"] = analog + logic
+    values["idd_analog_ma"] = analog
+    values["idd_logic_est_ma"] = logic
+    values["cal_ns"] = (stop - start) * 1e9
+    return values, notes
+
+
+def main():
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        supply = os.environ.get("SIGNOFF_VDD")
+        if not folder or not supply:
+            raise MeasurementError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+        try:
+            vdd = float(supply)
+        except ValueError as error:
+            raise MeasurementError(f"SIGNOFF_VDD '{supply}' is not a number") from error
+        values, notes = measure(folder, vdd)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"note: {note}", file=sys.stderr)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,214 @@
+// Control decode and start-up delay calibration for the Borlag line.
+module borlag_seq (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        gate_short,
+    input  logic [3:0]  code,
+    input  logic        div_clk,
+    output logic        in_sel,
+    output logic        out_sel,
+    output logic        cal,
+    output logic [2:0]  x,
+    output logic        busy,
+    output logic        done,
+    output logic        error,
+    input  logic [1:0]  rd_sel,
+    output logic [15:0] rd_data
+);
+
+  localparam int COUNT_WIDTH = 12;
+  localparam int WATCHDOG_WIDTH = 11;
+  localparam logic [WATCHDOG_WIDTH-1:0] WATCHDOG_LAST = 11'd2046;  // cal is low by cycle 2048
+  localparam logic [2:0] LAST_STATE = 3'd4;
+
+  // Block counts of four divided cycles, less two for the registered terminal count
+  localparam logic [7:0] SETTLE_FULL = 8'd14;  // 64 cycles
+  localparam logic [7:0] GATE_FULL = 8'd254;  // 1024 cycles
+  localparam logic [7:0] SHORT = 8'd0;  // 8 cycles
+
+  typedef enum logic [1:0] {
+    IDLE,
+    WAIT,
+    RUN,
+    STORE
+  } phase_t;
+
+  phase_t                    phase;
+  logic   [2:0]              state;  // 0 reference, 1 to 4 bits 0 to 3
+  logic                      short_gate;
+  logic                      arm;
+  logic   [COUNT_WIDTH-1:0]  count;
+  logic   [COUNT_WIDTH-1:0]  reference;
+  logic   [WATCHDOG_WIDTH-1:0] watchdog;
+  logic   [COUNT_WIDTH-1:0]  bit_count[4];
+
+  // DIVIDED-CLOCK DOMAIN
+
+  // gate_short is sampled at start and held for the whole calibration, so the
+  // divided-clock domain reads short_gate as a static level.
+  logic [1:0] arm_sync;
+  logic       armed;
+  logic       acknowledge;
+  logic [1:0] prescale;
+  logic [7:0] blocks;
+  logic       last_block;  // registered terminal count
+  logic       gating;  // settle done, gate open or over
+  logic       window;
+  logic [7:0] block_limit;
+
+  assign armed = arm_sync[1];
+  assign block_limit = short_gate ? SHORT : (gating ? GATE_FULL : SETTLE_FULL);
+
+  always_ff @(posedge div_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      arm_sync    <= '0;
+      acknowledge <= 1'b0;
+      prescale    <= '0;
+      blocks      <= '0;
+      last_block  <= 1'b0;
+      gating      <= 1'b0;
+      window      <= 1'b0;
+    end else begin
+      arm_sync    <= {arm_sync[0], arm};
+      acknowledge <= armed;
+
+      if (!armed) begin
+        prescale   <= '0;
+        blocks     <= '0;
+        last_block <= 1'b0;
+        gating     <= 1'b0;
+        window     <= 1'b0;
+      end else if (!(gating && !window)) begin
+        prescale <= prescale + 2'd1;
+        if (prescale == 2'd3) begin
+          if (last_block) begin
+            blocks     <= '0;
+            last_block <= 1'b0;
+            gating     <= 1'b1;
+            window     <= !gating;
+          end else begin
+            blocks     <= blocks + 8'd1;
+            last_block <= blocks == block_limit;
+          end
+        end
+      end
+    end
+  end
+
+  // SYNCHRONISERS
+
+  logic [1:0] window_sync;
+  logic [1:0] acknowledge_sync;
+  logic       window_seen;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      window_sync      <= '0;
+      acknowledge_sync <= '0;
+      window_seen      <= 1'b0;
+    end else begin
+      window_sync      <= {window_sync[0], window};
+      acknowledge_sync <= {acknowledge_sync[0], acknowledge};
+      window_seen      <= window_sync[1];
+    end
+  end
+
+  // SEQUENCER
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase      <= IDLE;
+      state      <= '0;
+      short_gate <= 1'b0;
+      arm        <= 1'b0;
+      count      <= '0;
+      reference  <= '0;
+      watchdog   <= '0;
+      busy       <= 1'b0;
+      done       <= 1'b0;
+      error      <= 1'b0;
+      for (int i = 0; i < 4; i++) bit_count[i] <= '0;
+    end else if (phase == IDLE) begin
+      if (start) begin
+        phase      <= WAIT;
+        state      <= '0;
+        short_gate <= gate_short;
+        watchdog   <= '0;
+        busy       <= 1'b1;
+        done       <= 1'b0;
+        error      <= 1'b0;
+      end
+    end else if (watchdog == WATCHDOG_LAST) begin
+      phase <= IDLE;
+      arm   <= 1'b0;
+      busy  <= 1'b0;
+      error <= 1'b1;
+    end else begin
+      watchdog <= watchdog + 1'b1;
+
+      case (phase)
+        WAIT: begin
+          if (!acknowledge_sync[1] && !window_sync[1]) begin
+            phase <= RUN;
+            arm   <= 1'b1;
+            count <= '0;
+          end
+        end
+
+        RUN: begin
+          if (window_sync[1]) count <= count + 1'b1;
+          if (window_seen && !window_sync[1]) begin
+            phase <= STORE;
+            arm   <= 1'b0;
+          end
+        end
+
+        STORE: begin
+          if (state == '0) reference <= count;
+          else bit_count[state-1] <= count;
+
+          watchdog <= '0;
+          if (state == LAST_STATE) begin
+            phase <= IDLE;
+            busy  <= 1'b0;
+            done  <= 1'b1;
+          end else begin
+            phase <= WAIT;
+            state <= state + 3'd1;
+          end
+        end
+
+        default: phase <= IDLE;
+      endcase
+    end
+  end
+
+  // CONTROL DECODE
+
+  logic [3:0] line_code;
+
+  always_comb begin
+    if (busy) line_code = (state == '0) ? 4'b0000 : 4'(1 << (state - 3'd1));
+    else line_code = code;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      in_sel  <= 1'b1;
+      out_sel <= 1'b1;
+      x       <= '0;
+      cal     <= 1'b0;
+    end else begin
+      in_sel  <= !line_code[0];
+      out_sel <= !line_code[3];
+      x       <= line_code[2:0] ^ line_code[3:1];
+      cal     <= busy;
+    end
+  end
+
+  // READOUT
+
+  assign rd_data = 16'(bit_count[rd_sel]) - 16'(reference);
+
+endmodule

@@ -1,0 +1,40 @@
+.subckt rail_100 p n vss
+
+* SECTIONS
+XL1 p m1 inductor l=531.25p   ; Z0^2 (300 fF + 125 fF) / 2
+XL2 m1 m2 inductor l=312.5p
+XL3 m2 m3 inductor l=312.5p
+XL4 m3 m4 inductor l=312.5p
+XL5 m4 m5 inductor l=312.5p
+XL6 m5 m6 inductor l=312.5p
+XL7 m6 m7 inductor l=312.5p
+XL8 m7 m8 inductor l=312.5p
+XL9 m8 m9 inductor l=312.5p
+XL10 m9 m10 inductor l=312.5p
+XL11 m10 m11 inductor l=312.5p
+XL12 m11 m12 inductor l=312.5p
+XL13 m12 m13 inductor l=312.5p
+XL14 m13 m14 inductor l=312.5p
+XL15 m14 m15 inductor l=312.5p
+XL16 m15 m16 inductor l=312.5p
+XL17 m16 n inductor l=531.25p
+
+* SECTION CAPACITORS
+XC1 m1 vss cap_cmim w=9.076u l=9.076u   ; 125 fF
+XC2 m2 vss cap_cmim w=9.076u l=9.076u
+XC3 m3 vss cap_cmim w=9.076u l=9.076u
+XC4 m4 vss cap_cmim w=9.076u l=9.076u
+XC5 m5 vss cap_cmim w=9.076u l=9.076u
+XC6 m6 vss cap_cmim w=9.076u l=9.076u
+XC7 m7 vss cap_cmim w=9.076u l=9.076u
+XC8 m8 vss cap_cmim w=9.076u l=9.076u
+XC9 m9 vss cap_cmim w=9.076u l=9.076u
+XC10 m10 vss cap_cmim w=9.076u l=9.076u
+XC11 m11 vss cap_cmim w=9.076u l=9.076u
+XC12 m12 vss cap_cmim w=9.076u l=9.076u
+XC13 m13 vss cap_cmim w=9.076u l=9.076u
+XC14 m14 vss cap_cmim w=9.076u l=9.076u
+XC15 m15 vss cap_cmim w=9.076u l=9.076u
+XC16 m16 vss cap_cmim w=9.076u l=9.076u
+
+.ends rail_100

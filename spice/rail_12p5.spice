@@ -1,0 +1,12 @@
+.subckt rail_12p5 p n vss
+
+* SECTIONS
+XL1 p m1 inductor l=531.25p   ; Z0^2 (300 fF + 125 fF) / 2
+XL2 m1 m2 inductor l=312.5p
+XL3 m2 n inductor l=531.25p
+
+* SECTION CAPACITORS
+XC1 m1 vss cap_cmim w=9.076u l=9.076u   ; 125 fF
+XC2 m2 vss cap_cmim w=9.076u l=9.076u
+
+.ends rail_12p5

@@ -1,0 +1,128 @@
+import numpy as np
+import pytest
+
+from borlag import loop
+from borlag.data import MeasurementError
+
+VDD = 1.2
+STEP = 1e-12
+START = 1e-9
+
+
+def square(time, period, start, sharpness=20.0):
+    """A full-swing clock that starts at `start` with a rising edge half a period later."""
+    phase = 2 * np.pi * (time - start) / period
+    wave = 0.5 * VDD * (1 + np.tanh(sharpness * np.sin(phase - np.pi)))
+    return np.where(time > start, wave, 0.0)
+
+
+def loop_run(period, length=50e-9, division=8, dead=False):
+    time = np.arange(0, length, STEP)
+    clock = np.zeros_like(time) if dead else square(time, period, START)
+    divided = np.zeros_like(time) if dead else square(time, division * period, START + 0.3 * period)
+    cal = VDD * np.clip((time - START) / 50e-12 + 0.5, 0, 1)
+    return time, clock, divided, cal
+
+
+def write_loop(folder, state, run):
+    time, clock, divided, cal = run
+    np.savetxt(folder / f"loop_{state}.dat", np.column_stack([time, clock, time, divided, time, cal]))
+
+
+def write_delay(folder, state, delay):
+    frequency = np.arange(1.5e9, 6e9 + 1, 5e6)
+    s21 = 0.7 * np.exp(-2j * np.pi * frequency * delay)
+    np.savetxt(folder / f"gd_{state}.dat", np.column_stack([frequency, s21.real, s21.imag]))
+
+
+def test_rising_edges_of_a_known_clock():
+    time = np.arange(0, 10e-9, STEP)
+    edges = loop.rising_edges(time, square(time, 400e-12, 0.0), VDD)
+    assert np.allclose(np.diff(edges), 400e-12, atol=0.1e-12)
+    assert edges[0] == pytest.approx(200e-12, abs=1e-12)
+
+
+def test_falling_edges_are_not_taken():
+    time = np.arange(0, 10e-9, STEP)
+    inverted = VDD - square(time, 400e-12, 0.0)
+    edges = loop.rising_edges(time, inverted, VDD)
+    assert edges[0] == pytest.approx(400e-12, abs=1e-12)
+
+
+def test_small_swing_gives_no_edges():
+    time = np.arange(0, 10e-9, STEP)
+    assert len(loop.rising_edges(time, 0.4 + 0.3 * square(time, 400e-12, 0.0), VDD)) == 0
+
+
+def test_period_and_startup():
+    time = np.arange(0, 40e-9, STEP)
+    wave = np.where(time < 5e-9, square(time, 800e-12, 0.0), square(time, 400e-12, 5e-9))
+    period, settled = loop.settled_period(loop.rising_edges(time, wave, VDD))
+    assert period == pytest.approx(400e-12, rel=1e-4)
+    assert 5e-9 < settled < 6e-9
+
+
+def test_divide_by_seven_is_not_exact():
+    time, clock, _, _ = loop_run(400e-12)
+    seventh = square(time, 7 * 400e-12, START + 120e-12)
+    clock_edges = loop.rising_edges(time, clock, VDD)
+    assert loop.divides_exactly(clock_edges, loop.rising_edges(time, seventh, VDD), 5e-9) is False
+    eighth = square(time, 8 * 400e-12, START + 120e-12)
+    assert loop.divides_exactly(clock_edges, loop.rising_edges(time, eighth, VDD), 5e-9) is True
+
+
+REFERENCE_DELAY = 130e-12
+BIT_DELAYS = {"b0": 12.5e-12, "b1": 25e-12, "b2": 50e-12, "b3": 100e-12}
+
+
+def write_case(folder, errors, dead=()):
+    """Periods whose half-difference from the reference is each bit delay plus its error."""
+    write_loop(folder, "ref", loop_run(2 * REFERENCE_DELAY))
+    write_delay(folder, "ref", REFERENCE_DELAY)
+    for state, delay in BIT_DELAYS.items():
+        period = 2 * (REFERENCE_DELAY + delay + errors.get(state, 0.0))
+        write_loop(folder, state, loop_run(period, dead=state in dead))
+        write_delay(folder, state, REFERENCE_DELAY + delay)
+
+
+def test_exact_periods_give_no_error(tmp_path):
+    write_case(tmp_path, {})
+    values, notes = loop.measure(tmp_path, VDD)
+    assert values["states_oscillating"] == 5
+    assert values["bit_error_ps"] == pytest.approx(0.0, abs=0.05)
+    assert values["bit_b3_loop_ps"] == pytest.approx(100.0, abs=0.05)
+    assert values["period_ref_ps"] == pytest.approx(260.0, abs=0.05)
+    assert values["startup_ns"] < 1.0
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ({"b0": 0.5e-12, "b3": -1.5e-12}, 1.5),
+    ({"b0": -1.5e-12, "b3": 0.5e-12}, 1.5),
+    ({"b1": 0.8e-12, "b2": 0.3e-12}, 0.8),
+])
+def test_worst_bit_error_in_either_order(tmp_path, errors, worst):
+    write_case(tmp_path, errors)
+    values, _ = loop.measure(tmp_path, VDD)
+    assert values["bit_error_ps"] == pytest.approx(worst, abs=0.05)
+
+
+def test_a_dead_state_is_counted_and_reported(tmp_path):
+    write_case(tmp_path, {}, dead=("b3",))
+    values, notes = loop.measure(tmp_path, VDD)
+    assert values["states_oscillating"] == 4
+    assert "bit_error_ps" not in values
+    assert any("b3" in note for note in notes)
+
+
+def test_a_missing_response_fails(tmp_path):
+    write_case(tmp_path, {})
+    (tmp_path / "gd_b2.dat").unlink()
+    with pytest.raises(MeasurementError):
+        loop.measure(tmp_path, VDD)
+
+
+def test_a_garbled_response_fails(tmp_path, cases):
+    write_case(tmp_path, {})
+    (tmp_path / "gd_b1.dat").write_text((cases / "data" / "garbled.dat").read_text())
+    with pytest.raises(MeasurementError):
+        loop.measure(tmp_path, VDD)
