@@ -5,7 +5,9 @@ The plan was reviewed twice by reading, against the specification and the locked
 circuit existed. Each finding below gives the failing case, its severity, the fix taken into the
 design, and the test or run that covers it. Findings 1 to 8 come from the first review and were
 folded into the plan before the blocks were drawn up. Findings 9 to 12 come from the second review
-and were checked against the first-cut circuits.
+and are entered with the fix taken into the design. Their covering rows exist in the sign-off
+configuration, but the comparator, loop and startup benches have not run yet, so none of
+findings 9 to 12 is shown closed by a run.
 
 .. list-table::
    :header-rows: 1
@@ -71,3 +73,41 @@ and were checked against the first-cut circuits.
      - margin risk
      - A shunt NMOS grounds each SPDT common node during calibration.
      - ``make review-loop-tone``
+   * - 9
+     - At enable the line and the threshold both sit at 0 V. With a 2 mV offset the comparator reads
+       its input as high, the inverting drive stays off and no edge ever occurs, since the limiting
+       stages leave little small-signal gain. The offset budget compared the offset with a running
+       amplitude that does not exist yet at start-up, and no loop row drew mismatch.
+     - blocks the design
+     - The threshold is kicked above the resting line at enable, so the first decision turns the
+       drive on whatever the offset sign, and then it tracks the input mean.
+     - own row ``loop_startup_mismatch`` (startup bench, 10 mismatch samples), loop row
+       ``loop_startup`` at every corner
+   * - 10
+     - The echo budget took one reflection pair across one rail. At ss_hot in the bit-3 state all
+       four switches ahead of the 100 ps rail echo against the output SPDT at 112.5 to 150 ps, with
+       round-trip phases of 162 to 216 degrees near 2 GHz, so the echoes add to about 3.5 ps in the
+       group delay while the period does not follow them.
+     - fails a row
+     - No budget line stands in for the sum. The bit delay is judged directly against the group
+       delay at each state's own loop frequency at every corner, which carries every echo pair and
+       the inductor loss.
+     - loop row ``bit_delay_accuracy`` at every corner
+   * - 11
+     - The comparator cancels in a bit delay only if its delay is the same in both states, but its
+       nearly linear first stages delay a 2.2 GHz loop more than a 4 GHz one. One 25 ps pole gives
+       22.3 ps against 24.1 ps, so two such stages break the 2 ps row on their own.
+     - fails a row
+     - The linear stages are set well above the loop frequency, and the comparator block run prints
+       its delay at both loop frequencies. The model must take comparator delay against amplitude
+       and frequency (listed with the model, not built yet).
+     - own rows ``comparator_frequency_delay`` (0.5 ps) and ``comparator_amplitude_delay`` (0.7 ps)
+   * - 12
+     - The sequencer runs in Verilator and draws nothing from the simulated supply, so the whole
+       bench's calibration current leaves out the budgeted 1 mA of logic. A macro at 11.5 mA
+       would pass while the IP takes 12.5 mA.
+     - fails a row
+     - ``idd_cal_ma`` is the simulated macro current plus an estimate of the sequencer's current
+       from a Yosys netlist on the kit's cells and an OpenSTA power report at the calibration clock
+       rates. The routed power replaces the estimate once the flow exists.
+     - row ``calibration_current`` (``whole.idd_cal_ma``, with ``idd_logic_est_ma`` printed beside it)
