@@ -104,3 +104,46 @@ def measure(folder, vdd):
     else:
         notes.append("startup_ns and bit_error_ps are not given, since a state has no steady loop")
     return values, notes
+
+
+STARTUP_STATES = ("ref", "b3")
+LEAST_EDGES = 8  # full-swing edges that make a started loop
+
+
+def read_startup(path, vdd):
+    """Time from the cal edge to the first full-swing clock edge, or None when the loop does not start and keep running."""
+    time, (clock, cal) = read_vectors(path, 2)
+    starts = rising_edges(time, cal, vdd)
+    if len(starts) != 1:
+        raise MeasurementError(f"{path}: cal must rise once, it rises {len(starts)} times")
+    edges = rising_edges(time, clock, vdd)
+    edges = edges[edges > starts[0]]
+    if len(edges) < LEAST_EDGES:
+        return None
+    periods = np.diff(edges[-LEAST_EDGES // 2:])
+    if time[-1] - edges[-1] > 2 * np.max(periods):
+        return None
+    return edges[0] - starts[0]
+
+
+def measure_startup(folder, vdd):
+    folder = Path(folder)
+    values, notes = {"startup_states": 0}, []
+    for state in STARTUP_STATES:
+        delay = read_startup(folder / f"start_{state}.dat", vdd)
+        if delay is None:
+            notes.append(f"{state}: the loop does not reach and hold full swing")
+            continue
+        values["startup_states"] += 1
+        values[f"first_edge_{state}_ns"] = delay * 1e9
+    return values, notes
+
+
+def measure_tone(folder, vdd):
+    """Bit-3 loop period without and with a tone at rf_in, and the bit-delay shift that the tone causes."""
+    folder = Path(folder)
+    quiet = read_loop(folder / "tone_off.dat", vdd)
+    tone = read_loop(folder / "tone_on.dat", vdd)
+    values = {"period_quiet_ps": quiet["period"] * 1e12, "period_tone_ps": tone["period"] * 1e12,
+              "bit3_shift_ps": (tone["period"] - quiet["period"]) / 2 * 1e12}
+    return values, []

@@ -26,6 +26,10 @@ def measure(bench):
         return p1db.measure(run_folder())
     if bench == "loop":
         return loop.measure(run_folder(), supply())
+    if bench == "loop_tone":
+        return loop.measure_tone(run_folder(), supply())
+    if bench == "startup":
+        return loop.measure_startup(run_folder(), supply())
     raise MeasurementError(f"no measurement for bench '{bench}'")
 
 

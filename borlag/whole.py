@@ -96,6 +96,7 @@ def measure(folder, vdd, logic_file=None):
     # COUNTS
     divided_edges = rising_edges(time, divided, vdd)
     passed = 0
+    completed = 0
     previous = start
     for order, (edge, index, counted) in enumerate(stored_counts(time, strobe, state, count, vdd)):
         name = STATES[index]
@@ -103,6 +104,7 @@ def measure(folder, vdd, logic_file=None):
             notes.append(f"count {order} belongs to state {name}, so it is not taken")
             previous = edge
             continue
+        completed += 1
         expected = GATE_CYCLES * divided_period(divided_edges, previous, edge) / CLOCK_PERIOD
         values[f"count_{name}"] = counted
         values[f"count_{name}_expected"] = expected
@@ -114,8 +116,14 @@ def measure(folder, vdd, logic_file=None):
     values["cal_states"] = passed
 
     # SUPPLY CURRENT
+    # A stopped loop draws far less than a running one, so the calibration
+    # current is given only when every state has stored its count.
     analog = mean_over(time, idd, start, stop) * 1e3
-    values["idd_cal_ma"] = analog + logic
+    if completed == len(STATES):
+        values["idd_cal_ma"] = analog + logic
+    else:
+        notes.append(f"idd_cal_ma is not given, because only {completed} of the {len(STATES)} "
+                     "calibration states stored a count and the loop did not run throughout")
     values["idd_analog_ma"] = analog
     values["idd_logic_est_ma"] = logic
     values["cal_ns"] = (stop - start) * 1e9

@@ -22,11 +22,6 @@ module borlag_seq (
   localparam logic [WATCHDOG_WIDTH-1:0] WATCHDOG_LAST = 11'd2046;  // cal is low by cycle 2048
   localparam logic [2:0] LAST_STATE = 3'd4;
 
-  // Block counts of four divided cycles, less two for the registered terminal count
-  localparam logic [7:0] SETTLE_FULL = 8'd14;  // 64 cycles
-  localparam logic [7:0] GATE_FULL = 8'd254;  // 1024 cycles
-  localparam logic [7:0] SHORT = 8'd0;  // 8 cycles
-
   typedef enum logic [1:0] {
     IDLE,
     WAIT,
@@ -45,53 +40,92 @@ module borlag_seq (
 
   // DIVIDED-CLOCK DOMAIN
 
+  // The block counter is a Galois LFSR (x^8 + x^6 + x^5 + x^4 + 1) with XNOR
+  // taps, so its clear state of zero lies on the 255-state cycle and all ones
+  // is the lock-up state. A block is four divided cycles.
+  function automatic logic [7:0] advance(logic [7:0] blocks);
+    logic top;
+    top = blocks[7];
+    return {blocks[6], !(blocks[5] ^ top), !(blocks[4] ^ top), !(blocks[3] ^ top), blocks[2:0], top};
+  endfunction
+
+  function automatic logic [7:0] block_state(int steps);
+    logic [7:0] blocks;
+    blocks = '0;
+    for (int i = 0; i < steps; i++) blocks = advance(blocks);
+    return blocks;
+  endfunction
+
+  // The terminal state is compared into hit, taken into last_block at one
+  // block step and acted on at the next, so a phase of N blocks has state N-2
+  // as its terminal state. The full gate of 256 blocks needs state 254, the
+  // last one before the cycle returns to zero.
+  localparam logic [7:0] SETTLE_FULL = block_state(64 / 4 - 2);
+  localparam logic [7:0] GATE_FULL = block_state(1024 / 4 - 2);
+  localparam logic [7:0] SHORT = block_state(8 / 4 - 2);
+
   // gate_short is sampled at start and held for the whole calibration, so the
   // divided-clock domain reads short_gate as a static level.
   logic [1:0] arm_sync;
   logic       armed;
   logic       acknowledge;
+  logic       running;
+  logic       block_end;
   logic [1:0] prescale;
+  logic       advance_block;  // the next edge advances the block counter
+  logic       hold_block;  // the next edge holds it, otherwise it clears
+  logic       finish;  // the next edge ends the settle or the gate
   logic [7:0] blocks;
-  logic       last_block;  // registered terminal count
+  logic [7:0] block_limit;
+  logic       hit;  // blocks holds the terminal state
+  logic       last_block;
   logic       gating;  // settle done, gate open or over
   logic       window;
-  logic [7:0] block_limit;
 
   assign armed = arm_sync[1];
+  assign running = !(gating && !window);
+  assign block_end = armed && running && prescale == 2'd2;
   assign block_limit = short_gate ? SHORT : (gating ? GATE_FULL : SETTLE_FULL);
 
+  // The block counter's controls are decoded a cycle ahead into flops of
+  // their own, so each LFSR bit sees one tap and a select. Decoded in the same
+  // cycle, they left no setup slack at 1.4 ns in the slow library.
   always_ff @(posedge div_clk or negedge rst_n) begin
     if (!rst_n) begin
-      arm_sync    <= '0;
-      acknowledge <= 1'b0;
-      prescale    <= '0;
-      blocks      <= '0;
-      last_block  <= 1'b0;
-      gating      <= 1'b0;
-      window      <= 1'b0;
+      arm_sync      <= '0;
+      acknowledge   <= 1'b0;
+      prescale      <= '0;
+      advance_block <= 1'b0;
+      hold_block    <= 1'b0;
+      finish        <= 1'b0;
+      blocks        <= '0;
+      hit           <= 1'b0;
+      last_block    <= 1'b0;
+      gating        <= 1'b0;
+      window        <= 1'b0;
     end else begin
       arm_sync    <= {arm_sync[0], arm};
       acknowledge <= armed;
 
+      advance_block <= arm_sync[0] && block_end && !last_block;
+      hold_block    <= arm_sync[0] && !block_end;
+      finish        <= block_end && last_block;
+
+      if (!armed) prescale <= '0;
+      else if (running) prescale <= prescale + 2'd1;
+
+      // advance_block and hold_block are never high together, so the next
+      // state is a plain AND-OR and neither select waits for the other.
+      blocks     <= ({8{advance_block}} & advance(blocks)) | ({8{hold_block}} & blocks);
+      last_block <= (advance_block && hit) || (hold_block && last_block);
+      hit        <= blocks == block_limit;
+
       if (!armed) begin
-        prescale   <= '0;
-        blocks     <= '0;
-        last_block <= 1'b0;
-        gating     <= 1'b0;
-        window     <= 1'b0;
-      end else if (!(gating && !window)) begin
-        prescale <= prescale + 2'd1;
-        if (prescale == 2'd3) begin
-          if (last_block) begin
-            blocks     <= '0;
-            last_block <= 1'b0;
-            gating     <= 1'b1;
-            window     <= !gating;
-          end else begin
-            blocks     <= blocks + 8'd1;
-            last_block <= blocks == block_limit;
-          end
-        end
+        gating <= 1'b0;
+        window <= 1'b0;
+      end else if (finish) begin
+        gating <= 1'b1;
+        window <= !gating;
       end
     end
   end

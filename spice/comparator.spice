@@ -67,42 +67,68 @@ XCkick_dummy g1 vss cap_cmim w=1.8u l=1.8u
 XMt1 t1 vbn vss vss sg13_lv_nmos w=32u l=0.26u ng=8   ; 0.8 mA
 XM1a o1a g1 t1 vss sg13_lv_nmos w=16u l=0.13u ng=8
 XM1b o1b g2 t1 vss sg13_lv_nmos w=16u l=0.13u ng=8
-XRl1a vdd o1a vss rppd w=2u l=4.4u b=0
-XRl1b vdd o1b vss rppd w=2u l=4.4u b=0
+XRl1a vdd o1a vss rppd w=2u l=5.6u b=0
+XRl1b vdd o1b vss rppd w=2u l=5.6u b=0
 
-* STAGE 2
-XMt2 t2 vbn vss vss sg13_lv_nmos w=24u l=0.26u ng=6   ; 0.6 mA
+* STAGES 2 TO 4
+XMt2 t2 vbn vss vss sg13_lv_nmos w=24u l=0.26u ng=6
 XM2a o2a o1a t2 vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM2b o2b o1b t2 vss sg13_lv_nmos w=8u l=0.13u ng=4
-XRl2a vdd o2a vss rppd w=2u l=5.6u b=0
-XRl2b vdd o2b vss rppd w=2u l=5.6u b=0
+XRl2a vdd o2a vss rppd w=2u l=9u b=0
+XRl2b vdd o2b vss rppd w=2u l=9u b=0
 
-* STAGE 3, LIMITER
 XMt3 t3 vbn vss vss sg13_lv_nmos w=24u l=0.26u ng=6
 XM3a o3a o2a t3 vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM3b o3b o2b t3 vss sg13_lv_nmos w=8u l=0.13u ng=4
-XRl3a vdd o3a vss rppd w=2u l=8.6u b=0
-XRl3b vdd o3b vss rppd w=2u l=8.6u b=0
+XRl3a vdd o3a vss rppd w=2u l=9u b=0
+XRl3b vdd o3b vss rppd w=2u l=9u b=0
+
+XMt4 t4 vbn vss vss sg13_lv_nmos w=24u l=0.26u ng=6
+XM4a o4a o3a t4 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM4b o4b o3b t4 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XRl4a vdd o4a vss rppd w=2u l=9u b=0
+XRl4b vdd o4b vss rppd w=2u l=9u b=0
+
+* Cross-coupled caps equal to the pair's gate-drain overlap cancel its Miller load on the
+* stage before.
+XCn2a o2b o1a cap_cmim w=1.9u l=1.9u
+XCn2b o2a o1b cap_cmim w=1.9u l=1.9u
+XCn3a o3b o2a cap_cmim w=1.9u l=1.9u
+XCn3b o3a o2b cap_cmim w=1.9u l=1.9u
+XCn4a o4b o3a cap_cmim w=1.9u l=1.9u
+XCn4b o4a o3b cap_cmim w=1.9u l=1.9u
 
 * CMOS CONVERSION
-* PMOS-heavy inverters put the threshold near the middle of the limiter swing.
-XMia_p pa o3a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-XMia_n pa o3a vss vss sg13_lv_nmos w=1u l=0.13u
-XMib_p pb o3b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-XMib_n pb o3b vss vss sg13_lv_nmos w=1u l=0.13u
+* Two mirror-loaded pairs give complementary single-ended outputs with equal delay.
+XMt5 t5 vbn vss vss sg13_lv_nmos w=12u l=0.26u ng=3   ; 0.3 mA
+XM5a xda o4a t5 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM5b xa o4b t5 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM5da xda xda vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XM5ma xa xda vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+XMt6 t6 vbn vss vss sg13_lv_nmos w=12u l=0.26u ng=3
+XM6b xdb o4b t6 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM6a xb o4a t6 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM6db xdb xdb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XM6mb xb xdb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+XMia_p pa xa vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMia_n pa xa vss vss sg13_lv_nmos w=2u l=0.13u
+XMib_p pb xb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMib_n pb xb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * DRIVE
-XMgap1 ga pb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XMgap1 ga pa vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 XMgap2 ga driva vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-XMgan1 ga pb gan vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMgan1 ga pa gan vss sg13_lv_nmos w=6u l=0.13u ng=2
 XMgan2 gan driva vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMgbp1 gb pb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XMgbp1 gb pa vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 XMgbp2 gb drivb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-XMgbn1 gb pb gbn vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMgbn1 gb pa gbn vss sg13_lv_nmos w=6u l=0.13u ng=2
 XMgbn2 gbn drivb vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMgdp1 gd pa vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XMgdp1 gd pb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 XMgdp2 gd enbuf vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-XMgdn1 gd pa gdn vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMgdn1 gd pb gdn vss sg13_lv_nmos w=6u l=0.13u ng=2
 XMgdn2 gdn enbuf vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 
 XMtd td vbp vdd vdd sg13_lv_pmos w=320u l=0.26u ng=80   ; 4 mA
@@ -111,8 +137,8 @@ XMdb drive_b gb td vdd sg13_lv_pmos w=64u l=0.13u ng=16
 XMdd vss gd td vdd sg13_lv_pmos w=64u l=0.13u ng=16   ; dump
 
 * CLOCK OUTPUT
-XMck_p clk_out pa vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMck_n clk_out pa vss vss sg13_lv_nmos w=2u l=0.13u
+XMck_p clk_out pb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMck_n clk_out pb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * WIRE ESTIMATES
 Cw_inp inp vss 5f
@@ -122,6 +148,10 @@ Cw_o2a o2a vss 3f
 Cw_o2b o2b vss 3f
 Cw_o3a o3a vss 3f
 Cw_o3b o3b vss 3f
+Cw_o4a o4a vss 3f
+Cw_o4b o4b vss 3f
+Cw_xa xa vss 2f
+Cw_xb xb vss 2f
 Cw_pa pa vss 3f
 Cw_pb pb vss 3f
 Cw_ga ga vss 5f

@@ -126,3 +126,64 @@ def test_a_garbled_response_fails(tmp_path, cases):
     (tmp_path / "gd_b1.dat").write_text((cases / "data" / "garbled.dat").read_text())
     with pytest.raises(MeasurementError):
         loop.measure(tmp_path, VDD)
+
+
+def write_startup(folder, state, clock_start=None, clock_stop=None, length=25e-9):
+    time = np.arange(0, length, STEP)
+    clock = np.zeros_like(time)
+    if clock_start is not None:
+        clock = square(time, 500e-12, clock_start)
+        if clock_stop is not None:
+            clock = np.where(time < clock_stop, clock, 0.0)
+    cal = VDD * np.clip((time - START) / 50e-12 + 0.5, 0, 1)
+    np.savetxt(folder / f"start_{state}.dat", np.column_stack([time, clock, time, cal]))
+
+
+def test_startup_of_both_states(tmp_path):
+    write_startup(tmp_path, "ref", clock_start=3e-9)
+    write_startup(tmp_path, "b3", clock_start=6e-9)
+    values, notes = loop.measure_startup(tmp_path, VDD)
+    assert values["startup_states"] == 2 and notes == []
+    assert values["first_edge_ref_ns"] == pytest.approx(2.25, abs=0.01)
+    assert values["first_edge_b3_ns"] == pytest.approx(5.25, abs=0.01)
+
+
+def test_dead_and_stopping_loops_do_not_count(tmp_path):
+    write_startup(tmp_path, "ref")
+    write_startup(tmp_path, "b3", clock_start=3e-9, clock_stop=15e-9)
+    values, notes = loop.measure_startup(tmp_path, VDD)
+    assert values["startup_states"] == 0 and len(notes) == 2
+
+
+def test_one_dead_state_in_either_order(tmp_path):
+    write_startup(tmp_path, "ref", clock_start=3e-9)
+    write_startup(tmp_path, "b3")
+    assert loop.measure_startup(tmp_path, VDD)[0]["startup_states"] == 1
+    write_startup(tmp_path, "ref")
+    write_startup(tmp_path, "b3", clock_start=3e-9)
+    assert loop.measure_startup(tmp_path, VDD)[0]["startup_states"] == 1
+
+
+def test_startup_without_its_file_fails(tmp_path):
+    write_startup(tmp_path, "ref", clock_start=3e-9)
+    with pytest.raises(MeasurementError):
+        loop.measure_startup(tmp_path, VDD)
+
+
+def write_tone(folder, name, period):
+    time, clock, divided, cal = loop_run(period)
+    np.savetxt(folder / name, np.column_stack([time, clock, time, divided, time, cal]))
+
+
+@pytest.mark.parametrize("quiet, tone", [(900e-12, 880e-12), (880e-12, 900e-12)])
+def test_tone_shift_has_its_sign(tmp_path, quiet, tone):
+    write_tone(tmp_path, "tone_off.dat", quiet)
+    write_tone(tmp_path, "tone_on.dat", tone)
+    values, _ = loop.measure_tone(tmp_path, VDD)
+    assert values["bit3_shift_ps"] == pytest.approx((tone - quiet) / 2 * 1e12, abs=0.05)
+
+
+def test_tone_without_its_quiet_run_fails(tmp_path):
+    write_tone(tmp_path, "tone_on.dat", 900e-12)
+    with pytest.raises(MeasurementError):
+        loop.measure_tone(tmp_path, VDD)

@@ -40,6 +40,19 @@ def test_count_off_by_two_is_rejected(folder, case, state):
     assert any(f"state {state} counts" in note for note in notes)
 
 
+@pytest.mark.parametrize("case, completed", [("dead_loop", 0), ("stops_in_b2", 3)])
+def test_unfinished_calibration_gives_no_current(folder, case, completed):
+    values, notes = measure(folder, case)
+    assert values["cal_states"] == completed
+    assert "idd_cal_ma" not in values
+    assert any(note.startswith("idd_cal_ma is not given") for note in notes)
+
+
+def test_count_off_by_two_keeps_current(folder):
+    values, _ = measure(folder, "off_by_two")
+    assert values["idd_cal_ma"] == pytest.approx(9.25, abs=0.01)
+
+
 @pytest.mark.parametrize("case", ["garbled", "half_bits", "cal_twice", "absent"])
 def test_bad_runs_fail(folder, case):
     with pytest.raises(MeasurementError):
@@ -58,6 +71,17 @@ def test_main_prints_figures(folder, monkeypatch, capsys):
     monkeypatch.setattr(whole, "LOGIC_ESTIMATE", folder / "power.txt")
     assert whole.main() == 0
     assert "cal_states = 5" in capsys.readouterr().out.splitlines()
+
+
+def test_main_leaves_out_current_of_dead_loop(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder / "dead_loop"))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr(whole, "LOGIC_ESTIMATE", folder / "power.txt")
+    assert whole.main() == 0
+    output = capsys.readouterr()
+    assert "cal_states = 0" in output.out.splitlines()
+    assert "idd_cal_ma" not in output.out
+    assert "note: idd_cal_ma is not given" in output.err
 
 
 def test_main_fails_without_run_folder(monkeypatch, capsys):

@@ -77,6 +77,23 @@ module tb_borlag_seq;
           $sformatf("%s: decode of %b gives in_sel %b out_sel %b x %b", where, bits, in_sel, out_sel, x));
   endtask
 
+  // Divided cycles of each state's settle and gate, counted on the window
+  // counter's registers as they stand before each edge. Only RUN is watched,
+  // because a window left open by a stopped loop is still seen in WAIT.
+  int settle_cycles[5];
+  int gate_cycles[5];
+
+  always @(posedge div_clk) begin
+    if (dut.phase == dut.RUN && dut.armed) begin
+      if (!dut.gating) settle_cycles[dut.state]++;
+      if (dut.window) gate_cycles[dut.state]++;
+    end
+  end
+
+  function automatic string listed(int values[5]);
+    return $sformatf("%0d %0d %0d %0d %0d", values[0], values[1], values[2], values[3], values[4]);
+  endfunction
+
   // Stored counts, caught as the sequencer stores them
   int stored_count[5];
   int stored_state[$];
@@ -110,17 +127,23 @@ module tb_borlag_seq;
   task automatic calibrate(bit short_gate, int base_ps, int step_ps, bit restart_while_busy);
     int    cycles;
     int    gate;
+    int    settle;
     real   expected[5];
     real   bit_expected;
     string name;
 
     name = $sformatf("gate %0s, %0d ps", short_gate ? "short" : "full", base_ps);
     gate = short_gate ? 8 : 1024;
+    settle = short_gate ? 8 : 64;
     divided_ps[0] = base_ps;
     for (int k = 0; k < 4; k++) divided_ps[k+1] = base_ps + (step_ps << k);
     for (int s = 0; s < 5; s++) expected[s] = real'(gate) * divided_ps[s] / CLOCK_PS;
     stored_state.delete();
-    for (int s = 0; s < 5; s++) stored_count[s] = -1;
+    for (int s = 0; s < 5; s++) begin
+      stored_count[s] = -1;
+      settle_cycles[s] = 0;
+      gate_cycles[s] = 0;
+    end
 
     gate_short = short_gate;
     pulse_start();
@@ -141,6 +164,13 @@ module tb_borlag_seq;
     check(stored_state.size() == 5, $sformatf("%s: %0d counts stored", name, stored_state.size()));
     for (int s = 0; s < stored_state.size(); s++)
       check(stored_state[s] == s, $sformatf("%s: count %0d belongs to state %0d", name, s, stored_state[s]));
+
+    $display("%s: settle %s, gate %s divided cycles, counts %s", name, listed(settle_cycles),
+             listed(gate_cycles), listed(stored_count));
+    for (int s = 0; s < 5; s++)
+      check(settle_cycles[s] == settle && gate_cycles[s] == gate,
+            $sformatf("%s: state %0d settles %0d and gates %0d divided cycles, expected %0d and %0d",
+                      name, s, settle_cycles[s], gate_cycles[s], settle, gate));
 
     for (int s = 0; s < 5; s++)
       check(stored_count[s] >= 0 && (stored_count[s] - expected[s]) < 1.0 && (expected[s] - stored_count[s]) < 1.0,
@@ -217,6 +247,10 @@ module tb_borlag_seq;
     calibrate(1'b0, 2667, 200, 1'b0);
     calibrate(1'b0, 4001, 200, 1'b0);
     calibrate(1'b0, 4001, -100, 1'b0);
+
+    // Fastest loop, at ff_cold
+    calibrate(1'b1, 1450, 100, 1'b0);
+    calibrate(1'b0, 1450, 100, 1'b0);
 
     // start is ignored while busy
     calibrate(1'b1, 2667, 200, 1'b1);

@@ -11,6 +11,7 @@ DIVIDED = (2.667e-9, 2.867e-9, 3.067e-9, 3.467e-9, 4.267e-9)  # reference, then 
 CAL_RISE = 30e-9
 STATE_PERIODS = 20  # divided periods from a state's start to its strobe
 IDLE_COUNT = 77  # what the count shows away from a strobe
+WATCHDOG = 2048 * CLOCK
 LOGIC_MA = 1.25
 
 
@@ -28,7 +29,7 @@ class Wave:
         return np.interp(time, corners[:, 0], corners[:, 1])
 
 
-def run(count_offsets=None, cal_twice=False):
+def run(count_offsets=None, cal_twice=False, completed=len(DIVIDED)):
     count_offsets = count_offsets or {}
     divided, cal, strobe, state, count, idd = (Wave(0.0) for _ in range(6))
     idd.points = [(0.0, 20e-3)]
@@ -38,7 +39,7 @@ def run(count_offsets=None, cal_twice=False):
 
     # One state after another, the divided clock running on through each
     start, edge, high = CAL_RISE, CAL_RISE + 1e-9, False
-    for index, period in enumerate(DIVIDED):
+    for index, period in enumerate(DIVIDED[:completed]):
         store = start + STATE_PERIODS * period
         while edge < store:
             high = not high
@@ -52,8 +53,9 @@ def run(count_offsets=None, cal_twice=False):
         state.step(store + CLOCK, index + 1 if index + 1 < len(DIVIDED) else index)
         start = store
 
-    # The supply steps down halfway, so only the right interval gives the mean
-    cal_fall = start + 10e-9
+    # The supply steps down halfway, so only the right interval gives the mean.
+    # A loop that stops leaves cal high until the watchdog ends the state.
+    cal_fall = start + (10e-9 if completed == len(DIVIDED) else WATCHDOG)
     idd.step((CAL_RISE + EDGE + cal_fall) / 2, 6e-3)
     cal.step(cal_fall, 0.0)
     idd.step(cal_fall, 20e-3)
@@ -85,6 +87,8 @@ def main():
     write("off_by_two", *run({0: 2}))
     write("short_by_two", *run({4: -2}))
     write("cal_twice", *run(cal_twice=True))
+    write("dead_loop", *run(completed=0))
+    write("stops_in_b2", *run(completed=3))
 
     time, vectors = run()
     vectors[4] = vectors[4] + 0.4  # count bits read between levels

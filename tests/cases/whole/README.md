@@ -11,5 +11,7 @@ Every file in this folder except this note is written by `generate.py` (run `pyt
 | cal_twice | cal rises a second time after the calibration |
 | half_bits | every count lies between two whole values |
 | garbled | one line has a word that is not a number |
+| dead_loop | the divided clock never runs, so no count is stored and cal falls at the watchdog, 2048 bench-clock cycles after it rose |
+| stops_in_b2 | the divided clock stops after bit 1 has stored its count, and cal falls at the watchdog |
 
 The supply current is 20 mA outside calibration, 10 mA in its first half and 6 mA in its second, so the mean over the calibration is 8 mA. `power.txt` gives a logic estimate of 1.25 mA.
