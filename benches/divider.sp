@@ -13,8 +13,9 @@ Vbuf vbuf 0 {vdd}
 * clock while it is still disabled.
 Vck ck_s 0 pulse(0 {vdd} 1n 25p 25p {period / 2 - 25p} {period})
 Rck ck_s ck_a 50
-Xb1 ck_b ck_a vbuf 0 sg13g2_inv_1
-Xb2 clk ck_b vbuf 0 sg13g2_inv_4  ; about the comparator's clock output
+Xb1 ck_b ck_a vbuf 0 sg13g2_inv_4
+XMckp clk ck_b vbuf vbuf sg13_lv_pmos w=4u l=0.13u ng=2  ; the comparator's clock output stage
+XMckn clk ck_b 0 0 sg13_lv_nmos w=2u l=0.13u
 Cwclk clk 0 5f  ; wire estimate
 
 Ven en_s 0 pwl(0 0 3n 0 3.05n {vdd})
@@ -22,13 +23,18 @@ Ren en_s en 1k
 
 * DIVIDER
 Xdut clk en div_clk vdd 0 tspc_div8
-Cdiv div_clk 0 5f  ; sequencer input and wire estimate
+Cdiv div_clk 0 5f  ; wire estimate
+Xseq div_seq div_clk vbuf 0 sg13g2_buf_8  ; sequencer clock root
 
 .save v(vdd) v(clk) v(div_clk) i(Vdd)
 
 .control
 set num_threads=1
 let div_ok = 1
+let div_6ghz_ok = 0
+let div_2ghz_ok = 0
+let idd_ma = 0
+let idd_off_ua = 0
 
 * ENABLED AT 6 GHZ, THEN 2 GHZ
 * Every divided edge after the first two periods must sit a whole number of
@@ -71,19 +77,23 @@ foreach frequency 6e9 2e9
   let swing = swing and (clock_low lt 0.1 * supply) and (clock_high gt 0.9 * supply)
   let passed = swing and (count ge spans) and (count eq expected) and (offset lt period / 2)
   echo "divider at $frequency Hz: $&count divided edges, worst offset $&offset s"
-  let div_ok = div_ok and passed
+  let const.div_ok = const.div_ok and passed
 
   if $frequency > 3e9
+    let const.div_6ghz_ok = passed
     meas tran idd_on avg i(Vdd) from=$&start to=$&stop
-    let idd_ma = -idd_on * 1e3
+    let const.idd_ma = -idd_on * 1e3
+  else
+    let const.div_2ghz_ok = passed
   end
 end
 
 * DISABLED, CLOCK NOT YET RUNNING
 meas tran idd_idle avg i(Vdd) from=0.5n to=1n
-let idd_off_ua = -idd_idle * 1e6
+let const.idd_off_ua = -idd_idle * 1e6
 
-print div_ok idd_ma idd_off_ua
+setplot const
+print div_ok div_6ghz_ok div_2ghz_ok idd_ma idd_off_ua
 .endc
 
 .end

@@ -42,9 +42,17 @@ Xx32 x3 x3_n vlogic 0 sg13g2_inv_2
 
 .control
 set num_threads=1
-tran 1p 5n
-meas tran idd_mean avg i(Vdd) from=4n to=5n
-let idd_static_ua = -idd_mean * 1e6
-print idd_static_ua
+
+* SETTLED WINDOWS
+* The 5 kohm gate resistors and the comparator's 32 ns coupling networks take
+* over 100 ns to settle from the operating point, so the current is read late,
+* in two windows that must agree. The default step limit of 4 ns is enough once
+* the control edges at 0.5 ns have passed.
+tran 10p 200n
+meas tran idd_early avg i(Vdd) from=150n to=160n
+meas tran idd_late avg i(Vdd) from=190n to=200n
+let idd_static_early_ua = -idd_early * 1e6
+let idd_static_ua = -idd_late * 1e6
+print idd_static_early_ua idd_static_ua
 .endc
 .end

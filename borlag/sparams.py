@@ -7,6 +7,7 @@ from borlag.data import MeasurementError, read_vectors
 
 STATES = 16
 DELAY_FREQUENCY = 3e9
+STEP = 12.5e-12
 
 
 def group_delay(frequency, s21):
@@ -53,6 +54,8 @@ def figures(states):
     relative = delays - delays[0]
     gain_db = np.array([-loss_db(parameters["s21"]) for _, parameters in states])
     spread = gain_db - gain_db.mean(axis=0)
+    over_band = np.array([group_delay(frequency, parameters["s21"]) for _, parameters in states])
+    over_band -= over_band[0]
     return {
         "max_delay_ps": relative[-1] * 1e12,
         "nonmonotonic_steps": int(np.sum(np.diff(relative) <= 0)),
@@ -62,6 +65,8 @@ def figures(states):
         "amp_rms_db": float(np.max(np.sqrt(np.mean(spread ** 2, axis=0)))),
         "step_min_ps": float(np.min(np.diff(relative)) * 1e12),
         "step_max_ps": float(np.max(np.diff(relative)) * 1e12),
+        "delay_rms_error_ps": float(np.sqrt(np.mean((relative - STEP * np.arange(STATES)) ** 2)) * 1e12),
+        "delay_flatness_ps": float(np.max(np.abs(over_band - relative[:, None])) * 1e12),
     }
 
 

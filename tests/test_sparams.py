@@ -121,3 +121,25 @@ def test_network_keeps_each_parameter_in_place():
     assert np.allclose(two_port.s[:, 1, 0], parameters["s21"])
     assert np.allclose(two_port.s[:, 0, 1], parameters["s12"])
     assert np.allclose(two_port.s[:, 0, 0], 0.3)
+
+
+def test_delay_error_and_flatness_of_an_ideal_ladder():
+    values = sparams.figures(ladder())
+    assert values["delay_rms_error_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert values["delay_flatness_ps"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_delay_error_of_a_scaled_ladder():
+    values = sparams.figures(ladder(step=13e-12))
+    expected = 0.5 * np.sqrt(np.mean(np.arange(16) ** 2))
+    assert values["delay_rms_error_ps"] == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("bent", [3, 12])
+def test_flatness_takes_the_worst_state(bent):
+    states = ladder()
+    frequency, parameters = states[bent]
+    extra = np.where(frequency < 1e9, 4e-12, 0.0) + np.where(frequency > 5e9, -2e-12, 0.0)
+    phase = -2 * np.pi * np.cumsum(np.gradient(frequency) * extra)
+    states[bent] = (frequency, dict(parameters, s21=parameters["s21"] * np.exp(1j * phase)))
+    assert sparams.figures(states)["delay_flatness_ps"] == pytest.approx(4.0, abs=0.2)
