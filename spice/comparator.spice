@@ -99,23 +99,19 @@ XCn4a o4b o3a cap_cmim w=1.9u l=1.9u
 XCn4b o4a o3b cap_cmim w=1.9u l=1.9u
 
 * CMOS CONVERSION
-* Two mirror-loaded pairs give complementary single-ended outputs with equal delay.
+* One mirror-loaded pair feeds the drive, the dump and clk_out alike. A second pair for the
+* dump had its own offset, and with a lopsided limiter swing it stopped switching while the
+* drive still did, which starved the steering source and killed the loop.
 XMt5 t5 vbn vss vss sg13_lv_nmos w=12u l=0.26u ng=3   ; 0.3 mA
 XM5a xda o4a t5 vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM5b xa o4b t5 vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM5da xda xda vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XM5ma xa xda vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-XMt6 t6 vbn vss vss sg13_lv_nmos w=12u l=0.26u ng=3
-XM6b xdb o4b t6 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM6a xb o4a t6 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM6db xdb xdb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XM6mb xb xdb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-
 XMia_p pa xa vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMia_n pa xa vss vss sg13_lv_nmos w=2u l=0.13u
-XMib_p pb xb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMib_n pb xb vss vss sg13_lv_nmos w=2u l=0.13u
+XMib_p pb pa vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMib_n pb pa vss vss sg13_lv_nmos w=2u l=0.13u
 
 * DRIVE
 XMgap1 ga pa vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
@@ -151,7 +147,6 @@ Cw_o3b o3b vss 3f
 Cw_o4a o4a vss 3f
 Cw_o4b o4b vss 3f
 Cw_xa xa vss 2f
-Cw_xb xb vss 2f
 Cw_pa pa vss 3f
 Cw_pb pb vss 3f
 Cw_ga ga vss 5f
