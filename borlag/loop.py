@@ -45,12 +45,23 @@ def settled_period(edges):
 
 
 def divides_exactly(clock_edges, divided_edges, after):
-    """Whether every divided period after `after` spans exactly DIVISION clock periods."""
+    """Whether every divided period after `after` spans exactly DIVISION clock periods.
+
+    Each divided period is compared with the mean clock period inside it, since a divider whose
+    delay is close to one clock period puts its edges next to clock edges and would make a count
+    of clock edges ambiguous.
+    """
     divided = divided_edges[divided_edges > after]
     if len(divided) < LEAST_DIVIDED + 1:
         return False
-    counts = [np.sum((clock_edges > start) & (clock_edges <= stop)) for start, stop in zip(divided[:-1], divided[1:])]
-    return all(count == DIVISION for count in counts)
+    for start, stop in zip(divided[:-1], divided[1:]):
+        inside = clock_edges[(clock_edges > start) & (clock_edges <= stop)]
+        if len(inside) < 2:
+            return False
+        period = (inside[-1] - inside[0]) / (len(inside) - 1)
+        if abs((stop - start) / period - DIVISION) > 0.25:
+            return False
+    return True
 
 
 def read_loop(path, vdd):

@@ -187,3 +187,12 @@ def test_tone_without_its_quiet_run_fails(tmp_path):
     write_tone(tmp_path, "tone_on.dat", 900e-12)
     with pytest.raises(MeasurementError):
         loop.measure_tone(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("lag", [0.0, 1e-12, 399e-12, 401e-12])
+def test_divider_edges_next_to_clock_edges(lag):
+    time = np.arange(0, 40e-9, STEP)
+    clock_edges = loop.rising_edges(time, square(time, 400e-12, 0.0), VDD)
+    divided_edges = clock_edges[4::8] + lag
+    assert loop.divides_exactly(clock_edges, divided_edges, 1e-9) is True
+    assert loop.divides_exactly(clock_edges, clock_edges[4::9] + lag, 1e-9) is False

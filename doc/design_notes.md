@@ -35,3 +35,83 @@ run that showed it is named with each one.
 - Failed: the sparams deck built each file name as `$&code.dat` and ngspice read a variable named
   `code.dat`.
 - Fix: the deck walks a list of file names with foreach.
+
+## Comparator
+
+### A second conversion stage for the dump and clock
+- Failed: in one of ten mismatch samples at tt (sample 7 of `signoff sim signoff/borlag.toml
+  startup --corner tt`) the loop started, ran for about 10 ns and then died, in both the
+  reference and bit-3 states.
+- Cause: the drive and the dump were steered by two mirror-loaded conversion pairs, one for each
+  polarity, each with its own offset. While the 32 ns input coupling had not settled, the limiter
+  swing was lopsided (about -40 to +575 mV differential at the last stage). The drive's pair still
+  switched, but the dump's pair stopped, so both steering devices were off together, the 4 mA
+  source starved and the oscillation decayed.
+- Fix: one conversion pair feeds the drive, and an inverter after it gives the dump and clk_out.
+  All ten samples then start both states, with the first full-swing edge 1.34 to 1.68 ns after
+  cal rises (same command).
+
+## Divider
+
+### Clock gate at the slow corners
+- Failed: the divider did not toggle at 6 GHz at ss_cold. Its gated clock peaked at 0.83 V of
+  1.08 V (a copy of the divider deck at ss_cold, driven through the comparator's clock stage).
+- Cause: the NOR clock gate's pull-up was two PMOS in series, driving the first stage's clock
+  gates from an edge that is already slow at ss.
+- Fix: a single NAND gate with the enable at its foot. While disabled the gated clock sits high,
+  the first stage's dynamic nodes are forced and q1 is driven low. The divider then divides by
+  exactly eight up to 5 GHz at ss_hot and ss_cold, and at 6 GHz at tt and both ff corners
+  (`make review-divider`).
+
+### 6 GHz at the slow corners
+- Failed: own row `divider_6ghz` misses at ss_hot and ss_cold. The divider divides at 5 GHz and
+  gives no divided edge at 5.5 GHz (`make review-divider`, and copies of the divider deck at 5 and
+  5.5 GHz).
+- Cause: at ss the comparator-sized clock inverter and the TSPC first stage each take most of an
+  83 ps half period, so the first stage settles with q1 near mid-rail. A search over about 70 size
+  sets of the TSPC stage at ss_hot and ss_cold found none that works at 6 GHz.
+- Fix: none yet. The loop runs well below 5 GHz at the slow corners, so the divider has margin
+  in use. Passing at 6 GHz at ss needs a faster first divide-by-2 (an extended TSPC or a current-mode
+  stage with a stronger local clock buffer).
+
+## Benches
+
+### Divider figures lost between runs
+- Failed: the divider deck stopped with "vector idd_ma is not available".
+- Cause: every `tran` opens a new plot, so vectors made with `let` after one run are out of reach
+  at the final `print`.
+- Fix: the results are kept in the `const` plot and printed from there
+  (`signoff sim signoff/borlag.toml divider --corner tt`).
+
+### Static current read before settling
+- Failed: the static bench averaged 4 to 5 ns and printed 153 to 180 uA at 125 C.
+- Cause: the 5 kohm gate resistors and the comparator's 32 ns coupling networks take over 100 ns
+  to settle.
+- Fix: the deck runs to 200 ns and prints two windows, 150 to 160 ns and 190 to 200 ns. They
+  agree to 0.01% at tt (2.050 uA) and 0.03% at ff_hot (8.067 uA)
+  (`signoff sim signoff/borlag.toml static --corner tt` and `--corner ff_hot`).
+
+### Static current at ff_hot and 125 C
+- Failed: 8.07 uA against the 5 uA stretch row (`signoff sim signoff/borlag.toml static --corner
+  ff_hot`).
+- Cause: split supplies in copies of the static deck put 6.75 uA in the disabled comparator, 1.10 uA
+  in the line's drivers and 0.22 uA in the divider. In the comparator, the limiter tails are
+  turned off only through their bias (3.65 uA through the load resistors), the conversion
+  stage's outputs float a threshold below vdd so the inverters after them conduct, and the mirror
+  loads and the drive tail leak the rest.
+- Fix: none yet. Holding the conversion outputs at a rail while disabled, and a stacked switch in
+  the limiter tails, should bring the total near 3 uA.
+
+## Sequencer
+
+### Block counter controls at 1.4 ns
+- Failed: with the binary block counter replaced by an XNOR LFSR but its enable and clear still
+  computed in the same cycle, OpenSTA on the unbuffered Yosys netlist at the slow corner with a 5%
+  derate gave -0.018 ns of div_clk setup slack. The path ran from the arm synchroniser through a
+  NAND and a NOR driving nine LFSR selects.
+- Cause: the select nets had a fanout of nine and a 0.4 ns slew, and the clear was one more gate
+  level deep.
+- Fix: the advance and hold controls are decoded a cycle ahead into flops of their own, and each
+  LFSR bit's next state is an AND-OR of the two, since they are never high together. The same
+  check gives +0.23 ns, with the registered compare as the worst endpoint, against -0.99 ns for
+  the binary counter. This is an estimate from an unrouted netlist, not the flow's figure.
