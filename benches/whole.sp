@@ -17,8 +17,8 @@ Cdiv div_clk 0 5f  ; sequencer input and wire estimate
 
 * BENCH CLOCK AND CONTROLS
 Vclk clk_a 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
-Vrst rst_a 0 pwl(0 0 12n 0 12.05n {vdd})
-Vstart start_a 0 pwl(0 0 21n 0 21.05n {vdd} 31n {vdd} 31.05n 0)
+Vrst rst_a 0 pwl(0 0 4n 0 4.05n {vdd})
+Vstart start_a 0 pwl(0 0 6n 0 6.05n {vdd} 16n {vdd} 16.05n 0)
 Vshort short_a 0 {vdd}
 Vcode code_a 0 0
 
@@ -78,12 +78,16 @@ Cc0 c0 0 1f
 .control
 set num_threads=1
 
-* Stop once the calibration has ended, or at 600 ns.
+* The counts need edges to within a few ps, not the 1e-4 tolerance of the line benches, and the
+* looser tolerance nearly halves the run time.
+option reltol=1e-3
+
+* Stop once the calibration has ended, or at 1000 ns.
 * The step limit is kept off the 5 ps grid of the sources and bridges, because
 * an event a rounding error away from a source breakpoint ends the run with a
 * timestep too small.
 stop when v(done) > 0.6 when v(cal) < 0.1
-tran 4p 600n 0 3.183p
+tran 4p 1000n 0 6.37p
 
 let half = v(vdd) / 2
 let state = 4 * (v(s2) gt half) + 2 * (v(s1) gt half) + (v(s0) gt half)
