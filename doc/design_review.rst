@@ -2,12 +2,13 @@ Design review
 =============
 
 The plan was reviewed twice by reading, against the specification and the locked rows, before any
-circuit existed. Each finding below gives the failing case, its severity, the fix taken into the
-design, and the test or run that covers it. Findings 1 to 8 come from the first review and were
-folded into the plan before the blocks were drawn up. Findings 9 to 12 come from the second review
-and are entered with the fix taken into the design. Their covering rows exist in the sign-off
-configuration, but the comparator, loop and startup benches have not run yet, so none of
-findings 9 to 12 is shown closed by a run.
+circuit existed, and the first circuits on main were reviewed again with runs of their own. Each
+finding below gives the failing case, its severity, the fix taken into the design, and the test or
+run that covers it. Findings 1 to 8 come from the first review of the plan and findings 9 to 12 from
+the second. Findings 13 to 17 come from the review of the plan's changes after the first circuit,
+and findings 18 to 25 from the review "Design review: line, switch cells and first comparator".
+Every figure quoted here is from the schematic and names its command in doc/design_notes.md or in
+the covering row. Where a covering row is still missed, its figure stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +81,10 @@ findings 9 to 12 is shown closed by a run.
        amplitude that does not exist yet at start-up, and no loop row drew mismatch.
      - blocks the design
      - The threshold is kicked above the resting line at enable, so the first decision turns the
-       drive on whatever the offset sign, and then it tracks the input mean.
+       drive on whatever the offset sign, and then it tracks the input mean. The drive, the dump
+       and clk_out share one conversion stage (finding 18). Ten of ten mismatch samples start both
+       states at tt (``signoff sim signoff/borlag.toml startup --corner tt``). Mismatch is drawn at
+       tt only, and the other corners run the loop without it.
      - own row ``loop_startup_mismatch`` (startup bench, 10 mismatch samples), loop row
        ``loop_startup`` at every corner
    * - 10
@@ -111,3 +115,117 @@ findings 9 to 12 is shown closed by a run.
        from a Yosys netlist on the kit's cells and an OpenSTA power report at the calibration clock
        rates. The routed power replaces the estimate once the flow exists.
      - row ``calibration_current`` (``whole.idd_cal_ma``, with ``idd_logic_est_ma`` printed beside it)
+   * - 13
+     - clk_out came from a 6:1 inverter on one limiter output, which switches near 0.60 V while
+       that output rests at 0.90 V and a fully switched stage reaches only about 0.59 V at tt.
+       The divider would see no edge and every loop row would read zero.
+     - blocks the design
+     - clk_out is taken from the same mirror-loaded differential-to-single-ended stage and
+       inverter that steer the drive, so it switches at the limiter's differential zero and
+       toggles whenever the drive does.
+     - loop row ``function_corners`` (the divider must give exactly one eighth of the loop in
+       every state), comparator bench
+   * - 14
+     - One phase-to-group conversion constant per bit cannot follow the corners. Only about 2.5
+       ps of the 100 ps bit's gap is the inductor model's dispersion, and the rest is echo
+       ripple that follows Ron, so a tt constant leaves +0.48 ps at ss_hot and -0.83 ps at
+       ff_cold before the comparator's own terms.
+     - fails a row
+     - No constant is applied yet. The loop bench prints, for every bit, the delay from the
+       periods beside the group-delay difference at the bit state's own loop frequency, and the
+       row judges the raw gap. A constant per bit, fixed before any loop run, is added only if
+       the corners show it is needed.
+     - loop row ``bit_delay_accuracy`` at every corner, with ``bit_*_loop_ps`` and
+       ``bit_*_gd_ps`` printed
+   * - 15
+     - The limiter outputs rest near 0.89 V, but a PMOS steering pair under a 4 mA tail needs
+       its gates at or below about 0.55 V at tt and 0.43 V at ss_hot. Source followers would
+       cost about 2 mA and a pole.
+     - margin risk
+     - The steering gates are driven rail to rail by CMOS gates after a mirror-loaded conversion
+       stage, so their level does not depend on the limiter's common mode.
+     - own rows ``comparator_frequency_delay`` and ``calibration_current``
+   * - 16
+     - The model's one check against the transistors, state-15 group delay at 3 GHz, cannot see
+       phase delay. An ideal-inductor ladder trimmed at 3 GHz passes it yet reads the bits about
+       2.4% low after conversion.
+     - margin risk
+     - The model must carry the line's dispersion and the comparator's delay against amplitude
+       and frequency, and its bench must print the bit delays from its own predicted periods
+       beside the loop bench's. The rule is written into the model's pending row.
+     - not built yet (pending ``model``)
+   * - 17
+     - A window of N blocks with a registered compare ends on state N-2, so a 256-block gate on
+       an 8-bit maximal LFSR needs state 254, and a terminal of state 255 is state 0 again. The
+       full gate then silently becomes 8 cycles, which the gate_short whole bench cannot see.
+       Clears to zero would also lock an XOR LFSR.
+     - margin risk
+     - The block counter is an 8-bit Galois LFSR with XNOR taps, so zero lies on its cycle. Its
+       terminal states for 64, 1024 and 8 cycles come from a constant function, are compared
+       into a register and are acted on through control flops decoded a cycle ahead.
+     - ``make seq-test``, which counts div_clk cycles in every settle and gate (exactly 64 and
+       1024, or 8 and 8 with gate_short)
+   * - 18
+     - The first comparator could not start the loop. Its CMOS converters switched near 0.6 V,
+       about 0.28 V below the limiter's common mode, so near balance the gain from sense to
+       drive was zero, all three steering devices were off and the 4 mA source was starved.
+     - blocks the design
+     - The drive is steered about the limiter's differential zero through one mirror-loaded
+       conversion stage. Its inverter drives the arm gates, a second inverter drives the dump
+       and clk_out, so the arm and the dump are always complementary. A first version with a
+       separate conversion pair for the dump died in one of ten mismatch samples.
+     - loop row ``function_corners`` (all five states oscillate and divide exactly at tt), own
+       row ``loop_startup_mismatch`` (ten of ten samples start at tt)
+   * - 19
+     - The static bench averaged 4 to 5 ns, before the gate resistors and the comparator's
+       coupling networks settled, and printed 153 to 180 uA at 125 C.
+     - false figure
+     - The deck runs to 200 ns and prints two late windows that agree (2.050 uA at tt, 8.067 uA
+       at ff_hot). The ff_hot figure misses the 5 uA stretch row, mostly through leakage of the
+       disabled comparator (design notes).
+     - stretch row ``static_current``
+   * - 20
+     - The whole bench printed a calibration current of 3.56 mA while no state completed and the
+       drive was starved, so the row passed on a dead loop.
+     - false pass
+     - ``idd_cal_ma`` is printed only when all five states stored their counts in order.
+       Otherwise the row has no figure and fails.
+     - pytest cases ``dead_loop`` and ``stops_in_b2`` under tests/cases/whole
+   * - 21
+     - The divider bench stopped before its verdict at every corner, because vectors made after
+       one transient were gone by the final print.
+     - bench fault
+     - The figures are kept in the const plot and printed at every corner. The divider divides
+       exactly at 6 GHz at tt, ff_cold and ff_hot and at 5 GHz at the slow corners. The 6 GHz
+       row is kept as written and listed as missed at ss_hot and ss_cold.
+     - own row ``divider_6ghz``, ``make review-divider``
+   * - 22
+     - The delay of state 15 reads about 195 ps at 0.5 GHz against 187.8 ps at 3 GHz, and no
+       figure reported the delay flatness over the band or the RMS error against 12.5 ps steps.
+     - margin risk
+     - None in the circuit yet. The sparams post prints ``delay_rms_error_ps`` and
+       ``delay_flatness_ps`` beside its row figures, for the datasheet.
+     - figures printed by the sparams bench (no row)
+   * - 23
+     - The loop oscillates where its phase condition holds, so its period measures phase delay
+       while the row asks for group delay. With an idealised loop the gap was 2.1 to 3.7 ps over
+       the corners.
+     - fails a row
+     - The bit delay from the periods is judged against the group-delay difference at the bit
+       state's own loop frequency. No constant is applied yet (finding 14).
+     - loop row ``bit_delay_accuracy`` at every corner
+   * - 24
+     - The stock OpenROAD flow missed the 1.4 ns div_clk constraint by 0.45 ns at the slow
+       corner, through the binary block counter's increment, limit select and compare in one
+       cycle.
+     - fails a row
+     - The LFSR block counter of finding 17. OpenSTA on the unrouted Yosys netlist at the slow
+       corner with a 5% derate gives +0.23 ns, against -0.99 ns for the binary counter by the
+       same method.
+     - rows ``flow_setup_slack`` and ``flow_hold_slack`` (the flow is not built yet, pending)
+   * - 25
+     - The configuration named the loop, startup and comparator benches, whose decks did not
+       exist, and there was no README.
+     - bench fault
+     - The decks exist and the README opens the project.
+     - every row that names those benches

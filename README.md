@@ -1,0 +1,109 @@
+# Borlag
+
+Borlag is a 4-bit true-time-delay hard macro for IHP SG13G2. It gives 0 to 187.5 ps of relative
+delay in 12.5 ps steps between 50 ohm ports over 0.5 to 6 GHz, from a 1.08 to 1.32 V supply on
+sg13_lv devices, over -40 to 125 C. The line is switched-path: an input SPDT, three DPDTs and an
+output SPDT pick, in each of four stages, a delay rail of CLC pi sections (312.5 pH, 125 fF,
+6.25 ps each) or a short thru rail.
+
+At start-up the macro measures its own bit delays. The SPDTs open the RF path and terminate both
+line ends in 50 ohm, a continuous-time comparator senses the far end and drives the near end, and
+the line oscillates with a period of twice the loop delay. A TSPC divider gives the loop frequency
+divided by 8 to a SystemVerilog sequencer, which counts 200 MHz clock cycles over a window of
+divided cycles in the reference state and in each single-bit state. A bit delay is half the
+period difference from the reference.
+
+```
+        port     stage 1            stage 2            stage 3            stage 4          port
+rf_in -- L -- SPDT ==A: 12.5 ps== DPDT1 ==A: 25 ps== DPDT2 ==A: 50 ps== DPDT3 ==A: 100 ps== SPDT -- L -- rf_out
+              in   ==B: thru  ==        ==B: thru==        ==B: thru==        ==B: thru ==  out
+              |ta tb                                                                  ta tb|
+              +<------ drive (current) ------ comparator <-------------- sense (voltage) --+
+                                                  |
+                                             TSPC divide-by-8 --> div_clk --> sequencer (200 MHz clk)
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) and names the command that made
+it. Rows not met, and parts not built yet, are listed in `signoff/pending`.
+
+Figures at the typical corner (tt, 1.20 V, 27 C) come from `signoff sim signoff/borlag.toml BENCH
+--corner tt`. The loop bench was also run at the other four corners with `--corner CORNER`, and its
+worst figure is given beside the typical one. Every corner of every row is judged by `signoff run
+signoff/borlag.toml` in CI.
+
+| Row | Limit | tt | Other corners | Bench |
+|---|---|---|---|---|
+| Relative delay of state 15 at 3 GHz | 165 to 205 ps | 187.75 ps | | sparams |
+| Non-monotonic steps at 3 GHz | 0 | 0 | | sparams |
+| Reference-state insertion loss, 0.5 to 6 GHz | 6.5 dB max | 2.94 dB | | sparams |
+| Input and output return loss, all states | 10 dB min | 13.26 and 13.33 dB | | sparams |
+| RMS amplitude error across states (stretch) | 1.2 dB max | 0.79 dB | | sparams |
+| Input P1dB at 2.4 GHz, reference and state 15 | -3 dBm min | 9.71 and 10.01 dBm | | p1db |
+| Bit delay from the loop against group delay | 2 ps max | 1.23 ps | 12.06 ps at ss_hot (missed) | loop |
+| States that oscillate and divide by exactly 8 | 5 | 5 (see below) | 4 at ss_hot (missed) | loop |
+| Start-up to a settled oscillation | 20 ns max | 17.7 ns | 19.1 ns at ff_hot | loop |
+| Loop start-up with mismatch, 10 samples | 2 states | 2 in every sample | tt only | startup |
+| Calibration states completed by the whole circuit | 5 | 5 | tt only | whole |
+| Calibration current, macro plus logic estimate | 12 mA max | 8.29 mA | tt only | whole |
+| Comparator delay change over 3 dB of input | 0.7 ps max | 15.0 ps (missed) | | comparator |
+| Comparator delay change between loop frequencies | 0.5 ps max | 7.05 ps (missed) | | comparator |
+
+The calibration current adds an estimate of the sequencer's current (1.53 mA, from a Yosys
+netlist on the kit's cells and an OpenSTA power report, `make logic-power`) to the simulated
+macro current (6.77 mA). The loop runs at 1.35 GHz in the reference state and 1.06 GHz in the
+bit-3 state at tt, slower than planned, because the comparator's delay is about 340 ps. Other
+figures of the sparams bench at tt: RMS delay error against 12.5 ps steps 0.28 ps, and worst
+departure of any state from its 3 GHz delay over 0.5 to 6 GHz 6.99 ps. The tt loop run printed 3
+oscillating states before the divider's measurement was changed to compare each divided period with
+the local clock period, and its files give 5 with the present measurement.
+
+![S-parameters of all 16 states at tt](doc/img/sparams_tt.png)
+
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| spdt | spice/spdt.spice | c a b ta tb sel cal vdd vss |
+| dpdt | spice/dpdt.spice | a b a2 b2 cross vdd vss |
+| inductor | spice/inductor.spice | p n (parameter l) |
+| rail_thru, rail_12p5, rail_25, rail_50, rail_100 | spice/rail_*.spice | p n vss |
+| ttd_line | spice/ttd_line.spice | rf_in rf_out ta_in tb_in ta_out tb_out in_sel out_sel cal x1 x2 x3 vdd vss |
+| comparator | spice/comparator.spice | sense_a sense_b drive_a drive_b clk_out in_sel out_sel en vdd vss |
+| tspc_div8 | spice/tspc_div8.spice | clk en div_clk vdd vss |
+| borlag | spice/borlag.spice | rf_in rf_out in_sel out_sel cal x1 x2 x3 div_clk vdd vss |
+| borlag_seq | rtl/borlag_seq.sv | clk rst_n start gate_short code div_clk in_sel out_sel cal x busy done error rd_sel rd_data |
+
+For a code b the decode is in_sel = not b0, out_sel = not b3 and x_k = b(k-1) xor b(k).
+
+## Getting started
+
+The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator, Yosys,
+OpenSTA (`sta`), Python 3 and the `signoff` command, which is the project's sign-off tool. Python
+packages are listed in `requirements.txt`.
+
+S-parameters of all 16 states at the typical corner, with the plot in `doc/img/sparams_tt.png`:
+
+```
+python3 -m pip install -r requirements.txt
+make sim
+```
+
+Every test, as CI runs it (builds the co-simulation library and the logic current estimate, runs
+pytest, then `signoff run signoff/borlag.toml`):
+
+```
+bash .ci/run
+```
+
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that every failing item is on the pending list.
+
+Longer block runs are make targets whose results are kept in `doc/review/`: `make review-switch`,
+`make review-inductor`, `make review-divider`, `make review-loop-tone` and `make seq-test`.
+
+## Documents
+
+- `doc/design_review.rst` holds the review findings, each with its fix and the run that covers it.
+- `doc/design_notes.md` holds the design failures met while building, with cause and fix.
