@@ -51,6 +51,72 @@ run that showed it is named with each one.
   All ten samples then start both states, with the first full-swing edge 1.34 to 1.68 ns after
   cal rises (same command).
 
+### Slow comparator, bit delays long at the slow corners
+- Failed: row bit_delay_accuracy misses at ss_hot (12.06 ps) and ss_cold (6.31 ps), while tt
+  (1.23 ps), ff_cold (0.76 ps) and ff_hot (0.46 ps) meet it (`signoff sim signoff/borlag.toml loop
+  --corner CORNER`). The comparator block run gives a delay of 326 to 362 ps at tt, 15.0 ps of
+  change over 15 to 30 mV of input and 7.05 ps between 1.05 and 1.35 GHz (`signoff sim
+  signoff/borlag.toml comparator --corner tt`).
+- Cause: the comparator takes about 340 ps at tt, so the loops run at 1.06 to 1.35 GHz instead of
+  2 to 4 GHz, and its first stages are not limiting at the sense amplitude. Its delay then follows
+  the input amplitude, which falls with the line's loss in the longer states, so every bit reads
+  6 to 11% long at ss.
+- Fix: none yet. The comparator needs fewer and faster stages ahead of the steering pair, so that
+  its delay is a small share of the period and independent of amplitude.
+
+### Where the comparator's delay goes
+- Failed: the reference loop runs at 1.35 to 1.41 GHz at tt against a 2.0 GHz plan (loop bench at
+  tt).
+- Cause: a stage-by-stage copy of the comparator at tt (rise and fall averaged, outside signoff)
+  put about 100 ps in the four pairs (20 to 34 ps each), 50 ps in the mirror converter, 70 ps in
+  the inverter that drives four NAND inputs, 70 ps in the NAND into the 64 um steering gate and
+  25 ps in the steering. The kit's fan-out-of-4 delay is 56 ps at tt, so every CMOS gate in the
+  drive path is expensive. Resistor-loaded pairs give only about 2 per stage at 1.2 V (gm/Id near
+  10 with about 0.2 V of headroom), and three pairs with 500 ohm loads gave a gain near 1 each.
+- Fix: none yet.
+
+### Soft steering drive
+- Failed: a fifth 2 mA pair driving the steering gates through 1 pF couplings, with static NMOS
+  arm selects, cut the comparator's delay to about 153 ps and ran the reference loop at 2.30 GHz,
+  but the loop bench then read bit_error_ps 7.26 and startup_ns 37.2 at tt (a copy of the project,
+  `signoff sim signoff/borlag.toml loop --corner tt`).
+- Cause: a gate swing of about 0.23 V either side of ground steers slowly, so the drive edge took
+  77 ps against 27 ps and the sense edges slowed to 76 to 96 ps and differed between states, and
+  the delay followed them. The gate coupling also starts 0.3 V low at enable and recovers over
+  32 ns.
+- Fix: none kept. The comparator keeps its CMOS drive. A drive with hard-switched edges and no
+  CMOS gate depth is a new architecture and needs its own review.
+
+### Comparator bench stimulus
+- Failed: the first comparator bench stopped with "no clk_out fall for rising input 1 at 15 mV,
+  4 GHz" (`signoff sim signoff/borlag.toml comparator --corner tt`).
+- Cause: it fed sines at 2 and 4 GHz, which the loop never runs at.
+- Fix: the bench feeds trapezoids with the loop's edges (30 ps, 20 to 80%), swings (58 and 65 mV
+  peak to peak at the sense node in the bit-3 and reference loops at tt) and periods through the
+  output SPDT's calibration termination, loads the drive with the input SPDT's termination and
+  measures from sense to drive.
+
+### Operating point at ss_cold
+- Failed: the comparator bench stopped at ss_cold with "Transient op failed, timestep too small".
+- Cause: the divider's free dynamic nodes. A run without the divider converged.
+- Fix: the divider in that bench is enabled at 0.5 ns, after the operating point.
+
+### Watchdog margin at ss_hot
+- Failed: at ss_hot the bit-3 loop period is 1.36 ns (`signoff sim signoff/borlag.toml loop
+  --corner ss_hot`), so a full-gate state of 8704 loop periods lasts 11.8 us, beyond the watchdog
+  of 2048 clock cycles (10.24 us). A full calibration at ss_hot would end in error.
+- Cause: the slow comparator above.
+- Fix: none yet. It stands in signoff/pending until the comparator is faster. No row runs the full
+  gate on transistors, since the whole bench uses gate_short.
+
+### Start-up time set by the input coupling
+- Failed: the loop takes 12 to 19 ns to reach a period within 2% of its final value, against a
+  20 ns row, and the period keeps drifting by about 1 ps per cycle late in a 60 ns run (loop bench
+  at tt, 740 to 768 ps in the reference state).
+- Cause: the input coupling and the first pair's gate bias settle with a 32 ns time constant
+  after enable, from gates that were held at vdd while disabled.
+- Fix: none yet. Presetting the coupled gates to their bias at enable would remove the drift.
+
 ## Divider
 
 ### Clock gate at the slow corners
