@@ -29,31 +29,33 @@ Every figure below is from the schematic (no block is drawn yet) and names the c
 it. Rows not met, and parts not built yet, are listed in `signoff/pending`.
 
 Figures at the typical corner (tt, 1.20 V, 27 C) come from `signoff sim signoff/borlag.toml BENCH
---corner tt`. The loop bench was also run at the other four corners with `--corner CORNER`, and its
-worst figure is given beside the typical one. Every corner of every row is judged by `signoff run
-signoff/borlag.toml` in CI.
+--corner tt`, and the loop, comparator and static benches were run the same way at the other four
+corners. The worst corner of the sparams and p1db rows comes from a whole `signoff run
+signoff/borlag.toml` on a clean clone. Every corner of every row is judged by that command in CI.
 
 | Row | Limit | tt | Other corners | Bench |
 |---|---|---|---|---|
-| Relative delay of state 15 at 3 GHz | 165 to 205 ps | 187.75 ps | | sparams |
-| Non-monotonic steps at 3 GHz | 0 | 0 | | sparams |
-| Reference-state insertion loss, 0.5 to 6 GHz | 6.5 dB max | 2.94 dB | | sparams |
-| Input and output return loss, all states | 10 dB min | 13.26 and 13.33 dB | | sparams |
-| RMS amplitude error across states (stretch) | 1.2 dB max | 0.79 dB | | sparams |
-| Input P1dB at 2.4 GHz, reference and state 15 | -3 dBm min | 9.71 and 10.01 dBm | | p1db |
+| Relative delay of state 15 at 3 GHz | 165 to 205 ps | 187.75 ps | 178.56 to 195.90 ps | sparams |
+| Non-monotonic steps at 3 GHz | 0 | 0 | 0 | sparams |
+| Reference-state insertion loss, 0.5 to 6 GHz | 6.5 dB max | 2.94 dB | 3.75 dB at ss_hot | sparams |
+| Input and output return loss, all states | 10 dB min | 13.26 and 13.33 dB | 12.04 and 12.02 dB at ss_hot | sparams |
+| RMS amplitude error across states (stretch) | 1.2 dB max | 0.79 dB | 0.84 dB at ss_cold | sparams |
+| Input P1dB at 2.4 GHz, reference and state 15 | -3 dBm min | 9.71 and 10.01 dBm | 6.24 and 6.31 dBm at ff_hot | p1db |
 | Bit delay from the loop against group delay | 2 ps max | 1.23 ps | 12.06 ps at ss_hot (missed) | loop |
 | States that oscillate and divide by exactly 8 | 5 | 5 (see below) | 4 at ss_hot (missed) | loop |
 | Start-up to a settled oscillation | 20 ns max | 17.7 ns | 19.1 ns at ff_hot | loop |
 | Loop start-up with mismatch, 10 samples | 2 states | 2 in every sample | tt only | startup |
 | Calibration states completed by the whole circuit | 5 | 5 | tt only | whole |
 | Calibration current, macro plus logic estimate | 12 mA max | 8.29 mA | tt only | whole |
-| Comparator delay change over 3 dB of input | 0.7 ps max | 15.0 ps (missed) | | comparator |
-| Comparator delay change between loop frequencies | 0.5 ps max | 7.05 ps (missed) | | comparator |
+| Comparator delay change over 3 dB of input | 0.7 ps max | 6.13 ps (missed) | 25.0 ps at ss_hot | comparator |
+| Comparator delay change between loop frequencies | 0.5 ps max | 0.42 ps | 5.29 ps at ss_hot (missed) | comparator |
+| Static current at 125 C (stretch) | 5 uA max | 2.05 uA | 8.07 uA at ff_hot (missed) | static |
 
 The calibration current adds an estimate of the sequencer's current (1.53 mA, from a Yosys
 netlist on the kit's cells and an OpenSTA power report, `make logic-power`) to the simulated
 macro current (6.77 mA). The loop runs at 1.35 GHz in the reference state and 1.06 GHz in the
-bit-3 state at tt, slower than planned, because the comparator's delay is about 340 ps. Other
+bit-3 state at tt, slower than planned, because the comparator's delay is about 300 ps at tt and
+436 ps at ss_hot. Other
 figures of the sparams bench at tt: RMS delay error against 12.5 ps steps 0.28 ps, and worst
 departure of any state from its 3 GHz delay over 0.5 to 6 GHz 6.99 ps. The tt loop run printed 3
 oscillating states before the divider's measurement was changed to compare each divided period with
