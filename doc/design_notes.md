@@ -54,10 +54,10 @@ run that showed it is named with each one.
 ### Slow comparator, bit delays long at the slow corners
 - Failed: row bit_delay_accuracy misses at ss_hot (12.06 ps) and ss_cold (6.31 ps), while tt
   (1.23 ps), ff_cold (0.76 ps) and ff_hot (0.46 ps) meet it (`signoff sim signoff/borlag.toml loop
-  --corner CORNER`). The comparator block run gives a delay of 326 to 362 ps at tt, 15.0 ps of
-  change over 15 to 30 mV of input and 7.05 ps between 1.05 and 1.35 GHz (`signoff sim
-  signoff/borlag.toml comparator --corner tt`).
-- Cause: the comparator takes about 340 ps at tt, so the loops run at 1.06 to 1.35 GHz instead of
+  --corner CORNER`). The comparator block run gives a delay of 301 ps at tt and 436 ps at ss_hot,
+  with 6.13 and 25.0 ps of change over 23 to 45 mV of sense swing and 0.42 and 5.29 ps between the
+  bit-3 and reference loop periods (`signoff sim signoff/borlag.toml comparator --corner CORNER`).
+- Cause: the comparator takes about 300 ps at tt, so the loops run at 1.06 to 1.35 GHz instead of
   2 to 4 GHz, and its first stages are not limiting at the sense amplitude. Its delay then follows
   the input amplitude, which falls with the line's loss in the longer states, so every bit reads
   6 to 11% long at ss.
