@@ -29,9 +29,10 @@ Every figure below is from the schematic (no block is drawn yet) and names the c
 it. Rows not met, and parts not built yet, are listed in `signoff/pending`.
 
 Figures at the typical corner (tt, 1.20 V, 27 C) come from `signoff sim signoff/borlag.toml BENCH
---corner tt`, and the loop, comparator and static benches were run the same way at the other four
-corners. The worst corner of the sparams and p1db rows comes from a whole `signoff run
-signoff/borlag.toml` on a clean clone. Every corner of every row is judged by that command in CI.
+--corner tt`, and the loop and comparator benches were run the same way at the other four corners.
+The worst corner of the sparams, p1db and static rows comes from a whole `signoff run
+signoff/borlag.toml` on a clean clone, which gave the same figures for every other row. Every
+corner of every row is judged by that command in CI.
 
 | Row | Limit | tt | Other corners | Bench |
 |---|---|---|---|---|
@@ -49,7 +50,7 @@ signoff/borlag.toml` on a clean clone. Every corner of every row is judged by th
 | Calibration current, macro plus logic estimate | 12 mA max | 8.29 mA | tt only | whole |
 | Comparator delay change over 3 dB of input | 0.7 ps max | 6.13 ps (missed) | 25.0 ps at ss_hot | comparator |
 | Comparator delay change between loop frequencies | 0.5 ps max | 0.42 ps | 5.29 ps at ss_hot (missed) | comparator |
-| Static current at 125 C (stretch) | 5 uA max | 2.05 uA | 8.07 uA at ff_hot (missed) | static |
+| Static current at 125 C (stretch) | 5 uA max | 1.79 uA | 7.11 uA at ff (missed) | static |
 
 The calibration current adds an estimate of the sequencer's current (1.53 mA, from a Yosys
 netlist on the kit's cells and an OpenSTA power report, `make logic-power`) to the simulated

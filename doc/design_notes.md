@@ -166,7 +166,9 @@ run that showed it is named with each one.
   stage's outputs float a threshold below vdd so the inverters after them conduct, and the mirror
   loads and the drive tail leak the rest.
 - Fix: none yet. Holding the conversion outputs at a rail while disabled, and a stacked switch in
-  the limiter tails, should bring the total near 3 uA.
+  the limiter tails, should bring the total near 3 uA. With the comparator's single conversion
+  stage the figure is 7.11 uA at both ff corners at 125 C and 1.79 uA at tt at 125 C (`signoff run
+  signoff/borlag.toml` on a clean clone).
 
 ## Sequencer
 
