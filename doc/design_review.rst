@@ -180,9 +180,10 @@ the covering row. Where a covering row is still missed, its figure stands in sig
      - The static bench averaged 4 to 5 ns, before the gate resistors and the comparator's
        coupling networks settled, and printed 153 to 180 uA at 125 C.
      - false figure
-     - The deck runs to 200 ns and prints two late windows that agree (2.050 uA at tt, 8.067 uA
-       at ff_hot). The ff_hot figure misses the 5 uA stretch row, mostly through leakage of the
-       disabled comparator (design notes).
+     - The deck runs to 200 ns and prints two late windows, which agreed to 0.03% in the first runs.
+       With the present comparator the figure at 125 C is 1.79 uA at tt and 7.11 uA at both ff
+       corners, which misses the 5 uA stretch row, mostly through leakage of the disabled
+       comparator (design notes).
      - stretch row ``static_current``
    * - 20
      - The whole bench printed a calibration current of 3.56 mA while no state completed and the
