@@ -64,15 +64,20 @@ def divides_exactly(clock_edges, divided_edges, after):
     return True
 
 
-def read_loop(path, vdd):
-    time, (clock, divided, cal) = read_vectors(path, 3)
+def clock_after_cal(path, time, clock, cal, vdd):
+    """The single rising edge of cal, and the full-swing clock edges after it."""
     starts = rising_edges(time, cal, vdd)
     if len(starts) != 1:
         raise MeasurementError(f"{path}: cal must rise once, it rises {len(starts)} times")
-    clock_edges = rising_edges(time, clock, vdd)
-    clock_edges = clock_edges[clock_edges > starts[0]]
+    edges = rising_edges(time, clock, vdd)
+    return starts[0], edges[edges > starts[0]]
+
+
+def read_loop(path, vdd):
+    time, (clock, divided, cal) = read_vectors(path, 3)
+    start, clock_edges = clock_after_cal(path, time, clock, cal, vdd)
     period, settled_at = settled_period(clock_edges)
-    return {"period": period, "startup": settled_at - starts[0],
+    return {"period": period, "startup": settled_at - start,
             "divides": divides_exactly(clock_edges, rising_edges(time, divided, vdd), settled_at)}
 
 
@@ -124,17 +129,13 @@ LEAST_EDGES = 8  # full-swing edges that make a started loop
 def read_startup(path, vdd):
     """Time from the cal edge to the first full-swing clock edge, or None when the loop does not start and keep running."""
     time, (clock, cal) = read_vectors(path, 2)
-    starts = rising_edges(time, cal, vdd)
-    if len(starts) != 1:
-        raise MeasurementError(f"{path}: cal must rise once, it rises {len(starts)} times")
-    edges = rising_edges(time, clock, vdd)
-    edges = edges[edges > starts[0]]
+    start, edges = clock_after_cal(path, time, clock, cal, vdd)
     if len(edges) < LEAST_EDGES:
         return None
     periods = np.diff(edges[-LEAST_EDGES // 2:])
     if time[-1] - edges[-1] > 2 * np.max(periods):
         return None
-    return edges[0] - starts[0]
+    return edges[0] - start
 
 
 def measure_startup(folder, vdd):
