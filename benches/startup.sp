@@ -1,12 +1,18 @@
-Borlag loop start-up in the reference and bit-3 states
+Borlag loop start-up in the reference and bit-3 states, and the comparator offset of the same sample
 .include $ROOT/spice/ttd_line.spice
-.include $ROOT/spice/borlag.spice
 
 .param code = 0
 .param b0 = {code - 2 * floor(code / 2)}
 .param b1 = {floor(code / 2) - 2 * floor(code / 4)}
 .param b2 = {floor(code / 4) - 2 * floor(code / 8)}
 .param b3 = {floor(code / 8)}
+
+* The loop is closed through rloop and the triangle is fed through rfeed. The offset run
+* swaps them, so the sample keeps its mismatch draw.
+.param rloop = 1m
+.param rfeed = 1T
+.param tri_mv = 0
+.param tri_period = 16n
 
 * SUPPLIES
 * vdd feeds the macro alone. The output cells of the logic take vlogic.
@@ -18,8 +24,28 @@ Rin rf_in 0 50
 Rout rf_out 0 50
 
 * MACRO
-Xdut rf_in rf_out in_sel out_sel cal x1 x2 x3 div_clk vdd 0 borlag
+* The blocks and wire estimates of the borlag subcircuit, with the loop break added.
+Xline rf_in rf_out ta_in tb_in ta_out tb_out in_sel out_sel cal x1 x2 x3 vdd 0 ttd_line
+Xcomp sense_a sense_b ta_in tb_in loop_clk in_sel out_sel cal vdd 0 comparator
+Xdiv loop_clk cal div_clk vdd 0 tspc_div8
+Cwta_in ta_in 0 15f
+Cwtb_in tb_in 0 15f
+Cwta_out ta_out 0 15f
+Cwtb_out tb_out 0 15f
+Cwclk loop_clk 0 5f
 Cdiv div_clk 0 5f  ; sequencer input and wire estimate
+
+* LOOP BREAK
+Rloop_a ta_out sense_a {rloop}
+Rloop_b tb_out sense_b {rloop}
+
+* OFFSET STIMULUS
+* A symmetric differential triangle about 0 V, the level of the line at enable, which
+* starts rising at the cal edge.
+Vtri_a tri_a 0 pwl(0 0 {tri_period / 4} {1e-3 * tri_mv} {3 * tri_period / 4} {-1e-3 * tri_mv} {tri_period} 0) td=1.05n r=0
+Vtri_b tri_b 0 pwl(0 0 {tri_period / 4} {-1e-3 * tri_mv} {3 * tri_period / 4} {1e-3 * tri_mv} {tri_period} 0) td=1.05n r=0
+Rfeed_a tri_a sense_a {rfeed}
+Rfeed_b tri_b sense_b {rfeed}
 
 * CONTROLS
 * The decoded state is set from the start, and cal rises at 1 ns.
@@ -46,17 +72,35 @@ Xx32 x3 x3_n vlogic 0 sg13g2_inv_2
 
 .control
 set num_threads=1
-save xdut.loop_clk cal
 
+* FIRST-PAIR GATES
+set gate_a = xcomp.g1
+set gate_b = xcomp.g2
+
+save loop_clk cal $gate_a $gate_b
+
+* START-UP
 * The reference and bit-3 states have the largest and smallest sense amplitudes.
 let code = 0
 foreach state ref b3
   alterparam code = $&code
   reset
   tran 2p 25n 0 4p
-  wrdata start_{$state}.dat v(xdut.loop_clk) v(cal)
+  wrdata start_{$state}.dat v(loop_clk) v(cal)
   let code = code + 8
 end
+
+* OFFSET
+* The loop is open and the triangle crosses the comparator's threshold twice per period.
+* The gate differential is read at the output edges rather than the sense voltage, because
+* the threshold gate is kicked at enable and its coupling settles with 32 ns.
+alterparam code = 0
+alterparam rloop = 1T
+alterparam rfeed = 50
+alterparam tri_mv = 30
+reset
+tran 2p 21n 0 10p
+wrdata offset.dat v(loop_clk) v($gate_a) v($gate_b) v(cal)
 .endc
 
 .end

@@ -138,6 +138,30 @@ def read_startup(path, vdd):
     return edges[0] - start
 
 
+OFFSET_SETTLE = 2e-9  # the output's first edge after cal answers the enable, not the triangle
+
+
+def read_offset(path, vdd):
+    """Comparator offset as the mean gate differential at the output's up and down trips, or None without both trips.
+
+    On a symmetric triangle the comparator's delay moves the two trip levels by equal and
+    opposite amounts, so their mean is the offset.
+    """
+    time, (output, gate_a, gate_b, cal) = read_vectors(path, 4)
+    start, _ = clock_after_cal(path, time, output, cal, vdd)
+    after = start + OFFSET_SETTLE
+    ups = rising_edges(time, output, vdd)
+    downs = rising_edges(time, vdd - output, vdd)
+    ups, downs = ups[ups > after], downs[downs > after]
+    if len(ups) == 0 or len(downs) == 0:
+        return None
+    count = min(len(ups), len(downs))
+    difference = gate_a - gate_b
+    up_level = np.mean(np.interp(ups[:count], time, difference))
+    down_level = np.mean(np.interp(downs[:count], time, difference))
+    return (up_level + down_level) / 2
+
+
 def measure_startup(folder, vdd):
     folder = Path(folder)
     values, notes = {"startup_states": 0}, []
@@ -148,6 +172,11 @@ def measure_startup(folder, vdd):
             continue
         values["startup_states"] += 1
         values[f"first_edge_{state}_ns"] = delay * 1e9
+    offset = read_offset(folder / "offset.dat", vdd)
+    if offset is None:
+        notes.append("offset: the comparator does not trip both ways on the triangle")
+    else:
+        values["offset_mv"] = offset * 1e3
     return values, notes
 
 

@@ -139,7 +139,22 @@ def write_startup(folder, state, clock_start=None, clock_stop=None, length=25e-9
     np.savetxt(folder / f"start_{state}.dat", np.column_stack([time, clock, time, cal]))
 
 
+def write_offset(folder, offset, delay=400e-12, length=21e-9, period=16e-9, amplitude=30e-3, kick=10e-3):
+    """A limiting comparator on a triangle, whose gate differential carries a decaying kick."""
+    time = np.arange(0, length, STEP)
+    phase = np.clip(time - START, 0, None) / period % 1
+    triangle = amplitude * np.where(phase < 0.25, 4 * phase, np.where(phase < 0.75, 2 - 4 * phase, 4 * phase - 4))
+    difference = triangle - kick * np.exp(-np.clip(time - START, 0, None) / 32e-9)
+    decision = np.interp(time - delay, time, difference) > offset
+    output = np.where(time > START + delay, VDD * decision, 0.0)
+    gate_a = 0.9 + difference / 2
+    gate_b = 0.9 - difference / 2
+    cal = VDD * np.clip((time - START) / 50e-12 + 0.5, 0, 1)
+    np.savetxt(folder / "offset.dat", np.column_stack([time, output, time, gate_a, time, gate_b, time, cal]))
+
+
 def test_startup_of_both_states(tmp_path):
+    write_offset(tmp_path, 0.0)
     write_startup(tmp_path, "ref", clock_start=3e-9)
     write_startup(tmp_path, "b3", clock_start=6e-9)
     values, notes = loop.measure_startup(tmp_path, VDD)
@@ -149,6 +164,7 @@ def test_startup_of_both_states(tmp_path):
 
 
 def test_dead_and_stopping_loops_do_not_count(tmp_path):
+    write_offset(tmp_path, 0.0)
     write_startup(tmp_path, "ref")
     write_startup(tmp_path, "b3", clock_start=3e-9, clock_stop=15e-9)
     values, notes = loop.measure_startup(tmp_path, VDD)
@@ -156,6 +172,7 @@ def test_dead_and_stopping_loops_do_not_count(tmp_path):
 
 
 def test_one_dead_state_in_either_order(tmp_path):
+    write_offset(tmp_path, 0.0)
     write_startup(tmp_path, "ref", clock_start=3e-9)
     write_startup(tmp_path, "b3")
     assert loop.measure_startup(tmp_path, VDD)[0]["startup_states"] == 1
@@ -196,3 +213,41 @@ def test_divider_edges_next_to_clock_edges(lag):
     divided_edges = clock_edges[4::8] + lag
     assert loop.divides_exactly(clock_edges, divided_edges, 1e-9) is True
     assert loop.divides_exactly(clock_edges, clock_edges[4::9] + lag, 1e-9) is False
+
+
+@pytest.mark.parametrize("offset", [-6e-3, 0.0, 4e-3])
+def test_offset_of_either_sign_without_the_delay(tmp_path, offset):
+    write_offset(tmp_path, offset)
+    assert loop.read_offset(tmp_path / "offset.dat", VDD) == pytest.approx(offset, abs=0.2e-3)
+
+
+def test_offset_is_printed_with_the_startup(tmp_path):
+    write_startup(tmp_path, "ref", clock_start=3e-9)
+    write_startup(tmp_path, "b3", clock_start=6e-9)
+    write_offset(tmp_path, -3e-3)
+    values, notes = loop.measure_startup(tmp_path, VDD)
+    assert values["offset_mv"] == pytest.approx(-3.0, abs=0.2) and notes == []
+
+
+def test_offset_beyond_the_triangle_is_not_printed(tmp_path):
+    write_startup(tmp_path, "ref", clock_start=3e-9)
+    write_startup(tmp_path, "b3", clock_start=6e-9)
+    write_offset(tmp_path, 45e-3)
+    values, notes = loop.measure_startup(tmp_path, VDD)
+    assert "offset_mv" not in values and values["startup_states"] == 2
+    assert any("offset" in note for note in notes)
+
+
+def test_startup_without_its_offset_run_fails(tmp_path):
+    write_startup(tmp_path, "ref", clock_start=3e-9)
+    write_startup(tmp_path, "b3", clock_start=6e-9)
+    with pytest.raises(MeasurementError):
+        loop.measure_startup(tmp_path, VDD)
+
+
+def test_a_garbled_offset_run_fails(tmp_path, cases):
+    write_startup(tmp_path, "ref", clock_start=3e-9)
+    write_startup(tmp_path, "b3", clock_start=6e-9)
+    (tmp_path / "offset.dat").write_text((cases / "data" / "garbled.dat").read_text())
+    with pytest.raises(MeasurementError):
+        loop.measure_startup(tmp_path, VDD)
