@@ -83,8 +83,10 @@ the covering row. Where a covering row is still missed, its figure stands in sig
      - The threshold is kicked above the resting line at enable, so the first decision turns the
        drive on whatever the offset sign, and then it tracks the input mean. The drive, the dump
        and clk_out share one conversion stage (finding 18). Ten of ten mismatch samples start both
-       states at tt (``signoff sim signoff/borlag.toml startup --corner tt``). Mismatch is drawn at
-       tt only, and the other corners run the loop without it.
+       states at tt (``signoff sim signoff/borlag.toml startup --corner tt --samples 10``). Ten
+       samples are drawn at every corner (the same command with ``--corner CORNER``), and the
+       bench measures each sample's comparator offset in the same run. Sample 7 starts neither
+       state at ss_hot (offset -13.9 mV) or ss_cold (-14.4 mV), so the row is missed.
      - own row ``loop_startup_mismatch`` (startup bench, 10 mismatch samples), loop row
        ``loop_startup`` at every corner
    * - 10

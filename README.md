@@ -45,7 +45,7 @@ corner of every row is judged by that command in CI.
 | Bit delay from the loop against group delay | 2 ps max | 1.23 ps | 12.06 ps at ss_hot (missed) | loop |
 | States that oscillate and divide by exactly 8 | 5 | 5 (see below) | 4 at ss_hot (missed) | loop |
 | Start-up to a settled oscillation | 20 ns max | 17.7 ns | 19.1 ns at ff_hot | loop |
-| Loop start-up with mismatch, 10 samples | 2 states | 2 in every sample | tt only | startup |
+| Loop start-up with mismatch, 10 samples | 2 states | 2 in every sample | 0 in one sample at ss_hot and ss_cold (missed) | startup |
 | Calibration states completed by the whole circuit | 5 | 5 | tt only | whole |
 | Calibration current, macro plus logic estimate | 12 mA max | 8.29 mA | tt only | whole |
 | Comparator delay change over 3 dB of input | 0.7 ps max | 6.13 ps (missed) | 25.0 ps at ss_hot | comparator |
@@ -61,6 +61,24 @@ figures of the sparams bench at tt: RMS delay error against 12.5 ps steps 0.28 p
 departure of any state from its 3 GHz delay over 0.5 to 6 GHz 6.99 ps. The tt loop run printed 3
 oscillating states before the divider's measurement was changed to compare each divided period with
 the local clock period, and its files give 5 with the present measurement.
+
+The startup bench also opens the loop in each sample's run and feeds a 30 mV, 16 ns triangle to
+the comparator, whose offset is the mean first-pair gate differential at its output's up and down
+trips. The table gives the offsets and the time from the cal edge to the first full-swing edge
+over ten samples at each corner (`signoff sim signoff/borlag.toml startup --corner CORNER
+--samples 10`).
+
+| Corner | Offset | Negative and positive samples | First edge, reference | First edge, bit 3 | Samples that start both states |
+|---|---|---|---|---|---|
+| tt | -9.05 to 5.70 mV | 7 and 3 | 1.34 to 1.68 ns | 1.34 to 1.68 ns | 10 |
+| ss_hot | -13.88 to 8.74 mV | 7 and 3 | 1.85 to 2.28 ns | 1.85 to 2.28 ns | 9 |
+| ss_cold | -14.43 to 7.11 mV | 8 and 2 | 2.01 to 2.43 ns | 2.01 to 2.43 ns | 9 |
+| ff_cold | -9.06 to 4.88 mV | 7 and 3 | 0.99 to 1.18 ns | 0.99 to 1.18 ns | 10 |
+| ff_hot | -10.00 to 5.47 mV | 7 and 3 | 1.00 to 1.35 ns | 1.00 to 1.34 ns | 10 |
+
+Sample 7 starts neither state at ss_hot and ss_cold, and its first-edge ranges leave it out. At
+ss_cold, samples 1 and 9 (-13.86 and -13.95 mV) count as started, but their periods still rise at
+the end of the 25 ns run.
 
 ![S-parameters of all 16 states at tt](doc/img/sparams_tt.png)
 

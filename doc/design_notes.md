@@ -117,6 +117,20 @@ run that showed it is named with each one.
   after enable, from gates that were held at vdd while disabled.
 - Fix: none yet. Presetting the coupled gates to their bias at enable would remove the drift.
 
+### Start-up with the largest offsets at the slow corners
+- Failed: with ten mismatch samples at every corner, sample 7 starts neither the reference nor the
+  bit-3 loop at ss_hot and at ss_cold (`signoff sim signoff/borlag.toml startup --corner CORNER
+  --samples 10`). Each loop gives four or five full-swing edges 2.1 to 3.6 ns apart and then
+  stops. The same run measures the sample's comparator offset at -13.9 mV (ss_hot) and -14.4 mV
+  (ss_cold). At ss_cold, samples 1 and 9 (-13.9 and -14.0 mV) still run at 25 ns, but their
+  periods rise from 1.8 to 2.0 ns and from 1.9 to 2.3 ns over the last four cycles.
+- Cause: the loop period tends to grow with a negative offset at every corner (0.73 ns at
+  +5.7 mV and 0.97 ns at -9.0 mV in the reference state at tt). This suggests that near -14 mV the
+  offset takes most of the differential that the kick and the sense swing give the first pair
+  while its coupling settles. The mechanism has not been traced inside the comparator.
+- Fix: none yet. The comparator's offset at the slow corners must come well below 14 mV, or the
+  start-up must tolerate it, and the row stands in signoff/pending until then.
+
 ## Divider
 
 ### Clock gate at the slow corners
