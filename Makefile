@@ -21,7 +21,7 @@ test: all pytest signoff
 
 include $(wildcard mk/*.mk)
 
-review: review-switch review-inductor review-divider review-loop-tone seq-test
+review: review-switch review-inductor review-divider review-loop-tone review-crossings seq-test
 
 clean:
 	rm -rf build
