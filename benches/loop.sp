@@ -61,7 +61,7 @@ foreach state ref b0 b1 b2 b3
   alterparam code = $&code
   alterparam cal_level = 1
   reset
-  tran 1p 60n 0 2p
+  tran 1p 70n 0 2p
   wrdata loop_{$state}.dat v(xdut.loop_clk) v(div_clk) v(cal)
   let index = index + 1
 end

@@ -10,6 +10,14 @@ XMosn osb out_sel vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMisp isb in_sel vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMisn isb in_sel vss vss sg13_lv_nmos w=0.5u l=0.13u
 
+* START WINDOW
+XRdel enbuf en_rc vss rppd w=0.5u l=200u b=0   ; 100 kohm into 150 fF, 11 ns to the inverter threshold
+XCdel en_rc vss cap_cmim w=10u l=10u
+XMdl1p en_rcb en_rc vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMdl1n en_rcb en_rc vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMdl2p en_late en_rcb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMdl2n en_late en_rcb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
 * sense a = en and not out_sel
 XMsap1 sap enb vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMsap2 sela out_sel sap vdd sg13_lv_pmos w=2u l=0.13u
@@ -49,31 +57,37 @@ XMgb_en vgbs enbuf vss vss sg13_lv_nmos w=4u l=0.13u
 XMsense_a sense_a sela inp vss sg13_lv_nmos w=20u l=0.13u ng=8
 XMsense_b sense_b selb inp vss sg13_lv_nmos w=20u l=0.13u ng=8
 XMinp_off inp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-* The first pair is AC coupled, so its threshold is the input mean. The 64 kohm and 0.5 pF
+* The first pair is AC coupled, so its threshold is the input mean. The 36 kohm and 0.86 pF
 * (32 ns) keep the coupling phase from moving the delay between 2 and 4 GHz by more than 0.15 ps.
-XCc1 inp g1 cap_cmim w=18u l=18u
-XCc2 vss g2 cap_cmim w=18u l=18u
-XRb1 g1 vgb vss rppd w=0.5u l=123u b=0
-XRb2 g2 vgb vss rppd w=0.5u l=123u b=0
-* Both gates are held at vdd while disabled and fall to the bias within a few time constants,
-* as a common-mode move the pair ignores. At enable g2 is kicked about 12 mV up, so the first
-* decision turns the drive on whatever the offset sign.
+XCc1 inp g1 cap_cmim w=24u l=24u
+XCc2 vss g2 cap_cmim w=24u l=24u
+XRb1 g1 vgb vss rppd w=0.5u l=70u b=0
+XRb2 g2 vgb vss rppd w=0.5u l=70u b=0
+* Both gates are held at vdd while disabled. For about 11 ns after enable they also see the
+* bias through 6 kohm, so the threshold follows the input mean within a few ns while the loop
+* starts and the drive's mean settles, and then only through the 32 ns coupling. At enable g2
+* is kicked about 12 mV up, so the first decision turns the drive on whatever the offset sign,
+* and the kick has gone with the fast coupling before the window closes.
 XMpre1 g1 en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMpre2 g2 en vdd vdd sg13_lv_pmos w=1u l=0.13u
-XCkick g2 enbuf cap_cmim w=1.8u l=1.8u
-XCkick_dummy g1 vss cap_cmim w=1.8u l=1.8u
+XMfs1 g1 en_late gf1 vdd sg13_lv_pmos w=1u l=0.13u
+XMfs2 g2 en_late gf2 vdd sg13_lv_pmos w=1u l=0.13u
+XRfs1 gf1 vgb vss rppd w=0.5u l=10u b=0   ; 6 kohm, 5 ns with the coupling
+XRfs2 gf2 vgb vss rppd w=0.5u l=10u b=0
+XCkick g2 enbuf cap_cmim w=2.4u l=2.4u
+XCkick_dummy g1 vss cap_cmim w=2.4u l=2.4u
 
 * STAGE 1
 XMt1 t1 vbn vss vss sg13_lv_nmos w=32u l=0.26u ng=8   ; 0.8 mA
-XM1a o1a g1 t1 vss sg13_lv_nmos w=16u l=0.13u ng=8
-XM1b o1b g2 t1 vss sg13_lv_nmos w=16u l=0.13u ng=8
+XM1a o1a g1 t1 vss sg13_lv_nmos w=48u l=0.13u ng=24   ; area for a 2 mV offset
+XM1b o1b g2 t1 vss sg13_lv_nmos w=48u l=0.13u ng=24
 XRl1a vdd o1a vss rppd w=2u l=5.6u b=0
 XRl1b vdd o1b vss rppd w=2u l=5.6u b=0
 
 * STAGES 2 TO 4
 XMt2 t2 vbn vss vss sg13_lv_nmos w=24u l=0.26u ng=6
-XM2a o2a o1a t2 vss sg13_lv_nmos w=8u l=0.13u ng=4
-XM2b o2b o1b t2 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM2a o2a o1a t2 vss sg13_lv_nmos w=16u l=0.13u ng=8
+XM2b o2b o1b t2 vss sg13_lv_nmos w=16u l=0.13u ng=8
 XRl2a vdd o2a vss rppd w=2u l=9u b=0
 XRl2b vdd o2b vss rppd w=2u l=9u b=0
 
