@@ -87,6 +87,32 @@ run that showed it is named with each one.
 - Fix: none kept. The comparator keeps its CMOS drive. A drive with hard-switched edges and no
   CMOS gate depth is a new architecture and needs its own review.
 
+### Limiter chain with a mirrored current drive
+- Failed: a comparator built of five or six resistor-loaded pairs, whose last pair steers 0.5 to
+  1 mA between two PMOS diodes, with the drive-side diode mirrored four or eight times into the
+  active arm through an NMOS select, ran the reference loop at 1.88 GHz at tt (531 ps against
+  741 ps) and reached a settled period 5.5 ns after cal. The loop bench then read bit_error_ps
+  9.05 at tt (bit 3 at 110.38 ps against 101.34 ps of group delay) and 4.02 at ff_cold, and at
+  ss_hot no state oscillated (a copy of the project, `signoff sim signoff/borlag.toml loop
+  --corner CORNER`).
+- Cause: two. In the loop at tt the comparator's delay from the sense crossing its mean to the
+  middle of the drive swing was 206.3 ps in the reference state and 216.2 ps in the bit-3 state,
+  with sense swings of 44 and 45 mV, so its delay followed the shape of the sense edge, which the
+  100 ps rail slows, and not its amplitude. A chain that is only limiting in its last stages
+  needs more time to switch on a slower edge. At ss_hot an AC run of the comparator bench gave
+  17.6 dB from the sense source to the last pair at 2 GHz against 30.0 dB at tt, and 16 dB less
+  to the drive, so the loop settled at a static point with the drive half on.
+- Fix: none kept. The CMOS drive stays until a chain that limits early enough is found.
+
+### CMOS decision ahead of the mirrored drive
+- Failed: four pairs, the mirror-loaded converter and two inverters switching a small NMOS pair
+  rail to rail into the same eightfold PMOS mirror started at ss_hot, but the comparator bench
+  gave 276 ps at tt and the reference loop ran at 735 ps, no faster than the present
+  comparator (same copy and commands).
+- Cause: the converter and the inverters cost about 100 ps, the time that the mirror saved
+  against the NAND gates and the wide PMOS steering gates.
+- Fix: none kept.
+
 ### Comparator bench stimulus
 - Failed: the first comparator bench stopped with "no clk_out fall for rising input 1 at 15 mV,
   4 GHz" (`signoff sim signoff/borlag.toml comparator --corner tt`).
