@@ -110,6 +110,7 @@ def measure(folder, vdd):
     values["states_oscillating"] = sum(loop["divides"] for loop in loops.values())
     for state, loop in loops.items():
         values[f"period_{state}_ps"] = loop["period"] * 1e12
+        values[f"frequency_{state}_ghz"] = 1e-9 / loop["period"]
     if len(loops) == len(STATES):
         values["startup_ns"] = max(loop["startup"] for loop in loops.values()) * 1e9
         errors = bit_errors(loops, responses)

@@ -140,8 +140,13 @@ run that showed it is named with each one.
   20 ns row, and the period keeps drifting by about 1 ps per cycle late in a 60 ns run (loop bench
   at tt, 740 to 768 ps in the reference state).
 - Cause: the input coupling and the first pair's gate bias settle with a 32 ns time constant
-  after enable, from gates that were held at vdd while disabled.
-- Fix: none yet. Presetting the coupled gates to their bias at enable would remove the drift.
+  after enable, from gates that were held at vdd while disabled. The sense mean also steps from
+  zero to half the swing once the drive starts, and the coupled gate follows it just as slowly.
+- Fix: for about 11 ns after enable both coupled gates also see their bias through 6 kohm (5 ns
+  with the coupling), then only through the 36 kohm of the 32 ns coupling. The loop settles
+  8.8 ns after cal at tt and 11.5 ns at ss_hot, and the reference period moves by 6 ps between
+  20 and 58 ns at tt, the same in both states (`signoff sim signoff/borlag.toml loop --corner
+  CORNER`, 60 ns run).
 
 ### Start-up with the largest offsets at the slow corners
 - Failed: with ten mismatch samples at every corner, sample 7 starts neither the reference nor the
@@ -150,12 +155,14 @@ run that showed it is named with each one.
   stops. The same run measures the sample's comparator offset at -13.9 mV (ss_hot) and -14.4 mV
   (ss_cold). At ss_cold, samples 1 and 9 (-13.9 and -14.0 mV) still run at 25 ns, but their
   periods rise from 1.8 to 2.0 ns and from 1.9 to 2.3 ns over the last four cycles.
-- Cause: the loop period tends to grow with a negative offset at every corner (0.73 ns at
-  +5.7 mV and 0.97 ns at -9.0 mV in the reference state at tt). This suggests that near -14 mV the
-  offset takes most of the differential that the kick and the sense swing give the first pair
-  while its coupling settles. The mechanism has not been traced inside the comparator.
-- Fix: none yet. The comparator's offset at the slow corners must come well below 14 mV, or the
-  start-up must tolerate it, and the row stands in signoff/pending until then.
+- Cause: while the coupling settles, the threshold sits near the bottom of the sense swing,
+  since the sense mean has stepped up and the coupled gate follows it with 32 ns. A negative
+  offset moves it further down, the falling sense edges stop crossing it and the loop stops.
+  With the first pairs made three and two times wider alone, the offsets at ss_hot came to -6.3
+  to 7.3 mV, but two samples (-5.1 and -6.3 mV) still died.
+- Fix: the wider first pairs and the start window of the note above, with which the threshold
+  follows the sense mean while the loop starts. All ten samples start both states at ss_hot,
+  with offsets of -2.1 to 9.4 mV (same command).
 
 ## Divider
 
