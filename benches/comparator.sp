@@ -1,7 +1,7 @@
 Borlag comparator delay against input amplitude and loop frequency
 
 .param amp_mv = 32
-.param period_ps = 741
+.param period_ps = 775
 .param edge_ps = 50
 
 * SUPPLIES
@@ -51,11 +51,11 @@ set num_threads=1
 save vdd sense_a drive_a clk_out i(Vdd)
 
 * DELAY, EACH CASE
-* The bit-3 and reference loops run at periods of 948 and 741 ps at tt, and their sense
+* The bit-3 and reference loops run at periods of 982 and 775 ps at tt, and their sense
 * swings are 58 and 65 mV with edges of 30 ps (20 to 80%). Each case settles for 3 ns,
 * then the delay from the sense crossing its mean to the drive crossing the middle of its
 * swing is averaged over four rising and four falling inputs.
-foreach period 948 741
+foreach period 982 775
   foreach amp 23 32 45
     alterparam period_ps = $period
     alterparam amp_mv = $amp
@@ -115,7 +115,7 @@ foreach period 948 741
     echo "sense_swing_{$amp}mv_{$period}ps_mv = $&sense_swing_mv"
     echo "drive_swing_{$amp}mv_{$period}ps_mv = $&drive_swing_mv"
     set delay_{$amp}_{$period} = "$&delay"
-    if $period = 741 and $amp = 32
+    if $period = 775 and $amp = 32
       let idd = 1
       meas tran idd avg i(Vdd) from=$&t_settle to=$&window_end
       if idd >= 0
@@ -129,12 +129,12 @@ foreach period 948 741
 end
 
 * FIGURES
-let bit3_low = $delay_23_948
-let bit3_mid = $delay_32_948
-let bit3_high = $delay_45_948
-let ref_low = $delay_23_741
-let ref_mid = $delay_32_741
-let ref_high = $delay_45_741
+let bit3_low = $delay_23_982
+let bit3_mid = $delay_32_982
+let bit3_high = $delay_45_982
+let ref_low = $delay_23_775
+let ref_mid = $delay_32_775
+let ref_high = $delay_45_775
 let bit3_change = max(abs(bit3_low - bit3_mid), abs(bit3_mid - bit3_high))
 let ref_change = max(abs(ref_low - ref_mid), abs(ref_mid - ref_high))
 let delay_change_amp_ps = max(bit3_change, ref_change)
