@@ -12,7 +12,7 @@ Borlag loop start-up in the reference and bit-3 states, and the comparator offse
 .param rloop = 1m
 .param rfeed = 1T
 .param tri_mv = 0
-.param tri_period = 16n
+.param tri_period = 8n
 
 * SUPPLIES
 * vdd feeds the macro alone. The output cells of the logic take vlogic.
@@ -85,7 +85,7 @@ let code = 0
 foreach state ref b3
   alterparam code = $&code
   reset
-  tran 2p 25n 0 4p
+  tran 2p 20n 0 4p
   wrdata start_{$state}.dat v(loop_clk) v(cal)
   let code = code + 8
 end
@@ -99,7 +99,7 @@ alterparam rloop = 1T
 alterparam rfeed = 50
 alterparam tri_mv = 30
 reset
-tran 2p 21n 0 10p
+tran 2p 11n 0 10p
 wrdata offset.dat v(loop_clk) v($gate_a) v($gate_b) v(cal)
 .endc
 
