@@ -85,8 +85,10 @@ the covering row. Where a covering row is still missed, its figure stands in sig
        and clk_out share one conversion stage (finding 18). Ten of ten mismatch samples start both
        states at tt (``signoff sim signoff/borlag.toml startup --corner tt --samples 10``). Ten
        samples are drawn at every corner (the same command with ``--corner CORNER``), and the
-       bench measures each sample's comparator offset in the same run. Sample 7 starts neither
-       state at ss_hot (offset -13.9 mV) or ss_cold (-14.4 mV), so the row is missed.
+       bench measures each sample's comparator offset in the same run. With the first comparator
+       one sample died at ss_hot and ss_cold (-13.9 and -14.4 mV). Wider first pairs and a start
+       window in which the threshold follows the input mean within 5 ns let all fifty samples start
+       both states, with offsets of -2.6 to 9.5 mV of both signs at every corner.
      - own row ``loop_startup_mismatch`` (startup bench, 10 mismatch samples), loop row
        ``loop_startup`` at every corner
    * - 10

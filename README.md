@@ -42,27 +42,26 @@ corner of every row is judged by that command in CI.
 | Input and output return loss, all states | 10 dB min | 13.26 and 13.33 dB | 12.04 and 12.02 dB at ss_hot | sparams |
 | RMS amplitude error across states (stretch) | 1.2 dB max | 0.79 dB | 0.84 dB at ss_cold | sparams |
 | Input P1dB at 2.4 GHz, reference and state 15 | -3 dBm min | 9.71 and 10.01 dBm | 6.24 and 6.31 dBm at ff_hot | p1db |
-| Bit delay from the loop against group delay | 2 ps max | 1.23 ps | 12.06 ps at ss_hot (missed) | loop |
-| States that oscillate and divide by exactly 8 | 5 | 5 (see below) | 4 at ss_hot (missed) | loop |
-| Start-up to a settled oscillation | 20 ns max | 17.7 ns | 19.1 ns at ff_hot | loop |
-| Loop start-up with mismatch, 10 samples | 2 states | 2 in every sample | 0 in one sample at ss_hot and ss_cold (missed) | startup |
+| Bit delay from the loop against group delay | 2 ps max | 1.17 ps | 9.85 ps at ss_hot, 4.92 ps at ss_cold (missed) | loop |
+| States that oscillate and divide by exactly 8 | 5 | 5 | 5 | loop |
+| Start-up to a settled oscillation | 20 ns max | 8.8 ns | 12.4 ns at ss_cold | loop |
+| Loop start-up with mismatch, 10 samples | 2 states | 2 in every sample | 2 in every sample | startup |
 | Calibration states completed by the whole circuit | 5 | 5 | tt only | whole |
-| Calibration current, macro plus logic estimate | 12 mA max | 8.29 mA | tt only | whole |
-| Comparator delay change over 3 dB of input | 0.7 ps max | 6.13 ps (missed) | 25.0 ps at ss_hot | comparator |
-| Comparator delay change between loop frequencies | 0.5 ps max | 0.42 ps | 5.29 ps at ss_hot (missed) | comparator |
-| Static current at 125 C (stretch) | 5 uA max | 1.79 uA | 7.11 uA at ff (missed) | static |
+| Calibration current, macro plus logic estimate | 12 mA max | 8.33 mA | tt only | whole |
+| Comparator delay change over 3 dB of input | 0.7 ps max | 4.26 ps (missed) | 16.7 ps at ss_hot | comparator |
+| Comparator delay change between loop frequencies | 0.5 ps max | 0.18 ps | 3.02 ps at ss_hot (missed) | comparator |
+| Static current at 125 C (stretch) | 5 uA max | 1.79 uA | 7.17 uA at ff_hot (missed) | static |
 
 The calibration current adds an estimate of the sequencer's current (1.53 mA, from a Yosys
 netlist on the kit's cells and an OpenSTA power report, `make logic-power`) to the simulated
-macro current (6.77 mA). The loop runs at 1.35 GHz in the reference state and 1.06 GHz in the
-bit-3 state at tt, slower than planned, because the comparator's delay is about 300 ps at tt and
-436 ps at ss_hot. Other
-figures of the sparams bench at tt: RMS delay error against 12.5 ps steps 0.28 ps, and worst
-departure of any state from its 3 GHz delay over 0.5 to 6 GHz 6.99 ps. The tt loop run printed 3
-oscillating states before the divider's measurement was changed to compare each divided period with
-the local clock period, and its files give 5 with the present measurement.
+macro current (6.80 mA). The loop runs at 1.29 GHz in the reference state and 1.02 GHz in the
+bit-3 state at tt, slower than planned, because the comparator's delay is about 320 ps at tt and
+446 ps at ss_hot. Other figures of the sparams bench at tt: RMS delay error against 12.5 ps steps
+0.28 ps, and worst departure of any state from its 3 GHz delay over 0.5 to 6 GHz 6.99 ps. The loop
+and start-up figures come from 70 ns and 20 ns runs of the present comparator, and the static
+figure at ff_hot from `signoff sim signoff/borlag.toml static --corner ff_hot`.
 
-The startup bench also opens the loop in each sample's run and feeds a 30 mV, 16 ns triangle to
+The startup bench also opens the loop in each sample's run and feeds a 30 mV, 8 ns triangle to
 the comparator, whose offset is the mean first-pair gate differential at its output's up and down
 trips. The table gives the offsets and the time from the cal edge to the first full-swing edge
 over ten samples at each corner (`signoff sim signoff/borlag.toml startup --corner CORNER
@@ -70,15 +69,11 @@ over ten samples at each corner (`signoff sim signoff/borlag.toml startup --corn
 
 | Corner | Offset | Negative and positive samples | First edge, reference | First edge, bit 3 | Samples that start both states |
 |---|---|---|---|---|---|
-| tt | -9.05 to 5.70 mV | 7 and 3 | 1.34 to 1.68 ns | 1.34 to 1.68 ns | 10 |
-| ss_hot | -13.88 to 8.74 mV | 7 and 3 | 1.85 to 2.28 ns | 1.85 to 2.28 ns | 9 |
-| ss_cold | -14.43 to 7.11 mV | 8 and 2 | 2.01 to 2.43 ns | 2.01 to 2.43 ns | 9 |
-| ff_cold | -9.06 to 4.88 mV | 7 and 3 | 0.99 to 1.18 ns | 0.99 to 1.18 ns | 10 |
-| ff_hot | -10.00 to 5.47 mV | 7 and 3 | 1.00 to 1.35 ns | 1.00 to 1.34 ns | 10 |
-
-Sample 7 starts neither state at ss_hot and ss_cold, and its first-edge ranges leave it out. At
-ss_cold, samples 1 and 9 (-13.86 and -13.95 mV) count as started, but their periods still rise at
-the end of the 25 ns run.
+| tt | -2.20 to 7.10 mV | 2 and 8 | 1.29 to 1.39 ns | 1.29 to 1.39 ns | 10 |
+| ss_hot | -2.01 to 9.48 mV | 1 and 9 | 1.75 to 1.91 ns | 1.75 to 1.91 ns | 10 |
+| ss_cold | -1.59 to 7.35 mV | 2 and 8 | 1.94 to 2.10 ns | 1.94 to 2.10 ns | 10 |
+| ff_cold | -2.07 to 6.47 mV | 3 and 7 | 0.97 to 1.03 ns | 0.97 to 1.03 ns | 10 |
+| ff_hot | -2.57 to 6.28 mV | 3 and 7 | 0.96 to 1.05 ns | 0.96 to 1.05 ns | 10 |
 
 ![S-parameters of all 16 states at tt](doc/img/sparams_tt.png)
 

@@ -64,6 +64,20 @@ run that showed it is named with each one.
 - Fix: none yet. The comparator needs fewer and faster stages ahead of the steering pair, so that
   its delay is a small share of the period and independent of amplitude.
 
+### Wider first pairs, bit delays still long at the slow corners
+- Failed: with the first pair three times and the second pair two times wider and the start
+  window of "Start-up time set by the input coupling", row bit_delay_accuracy reads 4.92 ps at
+  ss_cold and 9.85 ps at ss_hot, against 0.24 ps at ff_cold and 0.59 ps at ff_hot (`signoff sim
+  signoff/borlag.toml loop --corner CORNER`, 70 ns run). At ss_hot bit 3 reads 118.30 ps from the
+  periods against 108.45 ps of group delay at its loop frequency of 0.74 GHz. The comparator
+  block run gives 16.7 ps over 23 to 45 mV and 3.02 ps between the loop periods at ss_hot, and
+  4.26 and 0.18 ps at tt (`signoff sim signoff/borlag.toml comparator --corner CORNER`).
+- Cause: at the slow corners the comparator takes about 440 ps and its first stages are not
+  limiting at the sense swing, so its delay follows the amplitude and the shape of the sense
+  edge, which the longer states slow.
+- Fix: none yet. This is the third recorded attempt on the slow corners after the soft steering
+  drive and the mirrored drives, so the row stands in signoff/pending with its best figure.
+
 ### Where the comparator's delay goes
 - Failed: the reference loop runs at 1.35 to 1.41 GHz at tt against a 2.0 GHz plan (loop bench at
   tt).
