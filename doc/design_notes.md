@@ -146,8 +146,9 @@ run that showed it is named with each one.
   --corner ss_hot`), so a full-gate state of 8704 loop periods lasts 11.8 us, beyond the watchdog
   of 2048 clock cycles (10.24 us). A full calibration at ss_hot would end in error.
 - Cause: the slow comparator above.
-- Fix: none yet. It stands in signoff/pending until the comparator is faster. No row runs the full
-  gate on transistors, since the whole bench uses gate_short.
+- Fix: none yet. With the wider first pairs the period is 1.345 ns and the state lasts 11.7 us
+  (same command, 70 ns run). It stands in signoff/pending until the comparator is faster. No row
+  runs the full gate on transistors, since the whole bench uses gate_short.
 
 ### Start-up time set by the input coupling
 - Failed: the loop takes 12 to 19 ns to reach a period within 2% of its final value, against a
