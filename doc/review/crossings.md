@@ -30,10 +30,10 @@ schematic (`signoff sim signoff/crossings.toml BENCH --corner CROSSING`).
 | inductor_q | q_0p5ghz | no row | 2.057 | 2.057 | 2.057 | 2.057 |
 | inductor_q | q_6ghz | no row | 12.02 | 12.02 | 12.02 | 12.02 |
 | divider | divider_6ghz | at least 1 | 0 missed | 1 met | 1 met | 1 met |
-| comparator | comparator_amplitude_delay | at most 0.7 ps | 36.17 missed | 1.955 missed | 16.99 missed | 2.515 missed |
-| comparator | comparator_frequency_delay | at most 0.5 ps | 12.55 missed | 0.307 met | 0.301 met | 0.403 met |
+| comparator | comparator_amplitude_delay | at most 0.7 ps | 26.56 missed | 2.53 missed | 12.71 missed | 2.95 missed |
+| comparator | comparator_frequency_delay | at most 0.5 ps | 4.623 missed | 0.25 met | 0.23 met | 0.14 met |
 | startup | loop_startup_mismatch | at least 2 | 2 met | 2 met | 2 met | 2 met |
-| static | static_current (stretch) | at most 5 uA | 0.3696 met | 7.11 missed | 5.759 missed | 0.4634 met |
+| static | static_current (stretch) | at most 5 uA | 0.3727 met | 7.166 missed | 5.815 missed | 0.4664 met |
 
 A cell gives the worst value and whether the row met its limit there. A run that failed, or that
 left a row without a verdict, is marked failed. Benches with no row of their own give their figures
