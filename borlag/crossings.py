@@ -98,6 +98,17 @@ class Run:
         return number_text(value), ""
 
 
+def row_cells(runs, read, label, failures):
+    """One table cell per run, with each run's failure reason added to failures."""
+    cells = []
+    for run in runs:
+        cell, reason = read(run)
+        cells.append(cell)
+        if reason:
+            failures.append(f"{label} at {run.corner}: {reason}")
+    return cells
+
+
 def table(config, work, benches, corners):
     rows, defined = read_config(config)
     known = {corner["name"]: corner for corner in defined}
@@ -118,12 +129,7 @@ def table(config, work, benches, corners):
         runs = [Run(work, bench, corner) for corner in corners]
         judged = [row for row in rows if row.get("figure", "").split(".")[0] == bench]
         for row in judged:
-            cells = []
-            for run in runs:
-                cell, reason = run.judge(row)
-                cells.append(cell)
-                if reason:
-                    failures.append(f"{bench} {row['name']} at {run.corner}: {reason}")
+            cells = row_cells(runs, lambda run: run.judge(row), f"{bench} {row['name']}", failures)
             name = row["name"] + " (stretch)" * bool(row.get("stretch"))
             lines.append(f"| {bench} | {name} | {limit_text(row)} | " + " | ".join(cells) + " |")
             if row.get("at"):
@@ -133,12 +139,7 @@ def table(config, work, benches, corners):
             continue
         figures = list(dict.fromkeys(name for run in runs for name in run.figures)) or ["any figure"]
         for figure in figures:
-            cells = []
-            for run in runs:
-                cell, reason = run.measure(figure)
-                cells.append(cell)
-                if reason:
-                    failures.append(f"{bench} {figure} at {run.corner}: {reason}")
+            cells = row_cells(runs, lambda run: run.measure(figure), f"{bench} {figure}", failures)
             lines.append(f"| {bench} | {figure} | no row | " + " | ".join(cells) + " |")
     return lines, conditions, failures
 
