@@ -79,7 +79,7 @@ XCkick_dummy g1 vss cap_cmim w=2.4u l=2.4u
 
 * STAGE 1
 XMt1 t1 vbn vss vss sg13_lv_nmos w=32u l=0.26u ng=8   ; 0.8 mA
-XM1a o1a g1 t1 vss sg13_lv_nmos w=48u l=0.13u ng=24   ; area for a 2 mV offset
+XM1a o1a g1 t1 vss sg13_lv_nmos w=48u l=0.13u ng=24   ; three times wider for a lower offset
 XM1b o1b g2 t1 vss sg13_lv_nmos w=48u l=0.13u ng=24
 XRl1a vdd o1a vss rppd w=2u l=5.6u b=0
 XRl1b vdd o1b vss rppd w=2u l=5.6u b=0
