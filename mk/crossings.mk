@@ -1,4 +1,4 @@
-CROSSING_CONFIG := signoff/crossings.toml
+CROSSING_CONFIG := review/crossings.toml
 CROSSING_CORNERS := ss_hot_bcs ff_cold_wcs ff_hot_low ss_cold_high
 CROSSING_BENCHES := sparams switch inductor_q divider comparator startup static
 CROSSING_SAMPLED := startup

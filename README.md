@@ -120,7 +120,7 @@ Longer block runs are make targets whose results are kept in `doc/review/`: `mak
 `make review-inductor`, `make review-divider`, `make review-loop-tone` and `make seq-test`.
 
 `make -j2 review-crossings` runs the short block benches at the four corner crossings of
-`signoff/crossings.toml` (slow devices with best-case passives, fast devices with worst-case ones,
+`review/crossings.toml` (slow devices with best-case passives, fast devices with worst-case ones,
 and each process at the other end of the supply and temperature ranges). It takes about 25 minutes
 on two cores. The crossings are a review only, and sign-off stays on the five locked corners.
 
