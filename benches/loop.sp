@@ -61,7 +61,9 @@ foreach state ref b0 b1 b2 b3
   alterparam code = $&code
   alterparam cal_level = 1
   reset
-  tran 1p 70n 0 2p
+* Against a 2 ps step, a 3 ps step moved every tt period by 0.25 ps and no bit delay by more
+* than 0.03 ps, and runs in 60% of the time.
+  tran 1p 70n 0 3p
   wrdata loop_{$state}.dat v(xdut.loop_clk) v(div_clk) v(cal)
   let index = index + 1
 end
