@@ -1,3 +1,3 @@
-.subckt rail_thru p n vss
-XL p n inductor l=750p   ; Z0^2 (300 fF + 300 fF) / 2
+.subckt rail_thru p n vss cp=300f cn=300f
+XL p n inductor l={1250*(cp+cn)}   ; Z0^2 (cp + cn) / 2
 .ends rail_thru
