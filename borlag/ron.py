@@ -1,4 +1,5 @@
-"""Series on-resistance and node capacitance of a drawn switch cell against its schematic.
+"""Series on-resistance and node capacitance of a drawn switch cell against its schematic, and
+the SPDT's calibration termination.
 
 Run by signoff as a command bench with cell = CELL. The drawn cell comes from
 $SIGNOFF_NETLIST, and the schematic is read from spice/CELL.spice under another name, so
@@ -41,6 +42,17 @@ Rk{tag}c k{tag}c 0 1k
 Vc{tag}c c{tag}c 0 dc 0 ac 1
 """,
 }
+
+# The SPDT's calibration termination, seen at a with cal high and c held at 50 ohm.
+TERMINATIONS = {
+    "spdt": """
+X{tag}t c{tag}t a{tag}t b{tag}t ta{tag}t tb{tag}t s{tag}t k{tag}t vdd 0 {cell}
+Rs{tag}t s{tag}t 0 1k
+Rk{tag}t k{tag}t vdd 1k
+Va{tag}t a{tag}t 0 dc 0 ac 1
+Rc{tag}t c{tag}t 0 50
+""",
+}
 RON_SOURCE = {"dpdt": "Vp{tag}r", "spdt": "Va{tag}r"}
 NODE_SOURCE = {"dpdt": "Va{tag}c", "spdt": "Vc{tag}c"}
 
@@ -71,6 +83,10 @@ def deck(cell, header, netlist, vdd):
                      f"let cnode_{tag} = -imag(i({node})) / (2 * pi * frequency) * 1e15",
                      f"meas ac ron_{view}_ohm find ron_{tag} at=1e7",
                      f"meas ac cnode_{view}_ff find cnode_{tag} at=3e9"]
+        if cell in TERMINATIONS:
+            lines.append(TERMINATIONS[cell].format(tag=tag, cell=name))
+            measures += [f"let rterm_{tag} = -1 / real(i(Va{tag}t))",
+                         f"meas ac rterm_{view}_ohm find rterm_{tag} at=1e7"]
     lines += [".control", "set num_threads=1", "ac dec 20 1e6 1e10", *measures,
               "let ron_change_pct = 100 * (ron_layout_ohm / ron_schematic_ohm - 1)",
               "let cnode_change_pct = 100 * (cnode_layout_ff / cnode_schematic_ff - 1)",
@@ -94,6 +110,8 @@ def main(cell):
             figures[match.group(1)] = float(match.group(2))
     wanted = ("ron_layout_ohm", "ron_schematic_ohm", "cnode_layout_ff", "cnode_schematic_ff",
               "ron_change_pct", "cnode_change_pct")
+    if cell in TERMINATIONS:
+        wanted += ("rterm_layout_ohm", "rterm_schematic_ohm")
     missing = [name for name in wanted if name not in figures]
     if run.returncode or missing or re.search(r"^Error|error:", run.stdout + run.stderr, re.M):
         sys.exit(f"ron: ngspice failed or printed no {', '.join(missing) or 'error-free run'} (see ron.log)")

@@ -84,62 +84,78 @@ proc stripe_vias {x nf parity y1 y2} {
     }
 }
 
+# SWITCH ROWS
+# The generator's gate contacts would block the space between rows, so switch rows are
+# drawn without them. Their gates are joined by a poly bar on the source side and contacted
+# beyond the last finger, which leaves both sides free for Metal1 buses. Each drain strip
+# runs out on Metal1 to one side and each source strip to the other, by reach.
+
+proc switch_row {name x y nf cols w dir reach bar} {
+    set pitch [expr {0.51 + 0.34 * ($cols - 1)}]
+    set half [expr {0.13 + 0.17 * ($cols - 1)}]
+    place sg13_lv_nmos $name $x $y "w $w l 0.13 nf $nf m 1 guard 0 conn_gates 0 topc 0 botc 0 ccols $cols viasrc 0 viadrn 0"
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [stripe $x $nf $k $pitch]
+        set side [expr {$k % 2 ? -$dir : $dir}]
+        rect m1 [expr {$xs - $half}] $y [expr {$xs + $half}] [expr {$y + $side * $reach}]
+    }
+    set gate [row_contact $x $nf $cols]
+    set y_bar [expr {$y - $dir * $bar}]
+    rect poly [expr {[stripe $x $nf 0 $pitch] + $pitch / 2 - 0.065}] [expr {$y_bar - 0.1}] [expr {$gate + 0.18}] [expr {$y_bar + 0.1}]
+    rect poly [expr {$gate - 0.18}] [expr {$y_bar - 0.18}] [expr {$gate + 0.18}] [expr {$y_bar + 0.18}]
+    rect pc [expr {$gate - 0.08}] [expr {$y_bar - 0.08}] [expr {$gate + 0.08}] [expr {$y_bar + 0.08}]
+    rect m1 [expr {$gate - 0.18}] [expr {$y_bar - 0.18}] [expr {$gate + 0.18}] [expr {$y_bar + 0.18}]
+    rect via1 [expr {$gate - 0.1}] [expr {$y_bar - 0.1}] [expr {$gate + 0.1}] [expr {$y_bar + 0.1}]
+    rect m2 [expr {$gate - 0.2}] [expr {$y_bar - 0.2}] [expr {$gate + 0.2}] [expr {$y_bar + 0.2}]
+}
+
+# x of the gate contact of a switch row
+proc row_contact {x nf cols} {
+    set pitch [expr {0.51 + 0.34 * ($cols - 1)}]
+    return [expr {$x + $pitch * $nf / 2.0 + 0.15 + 0.17 * ($cols - 1) + 0.37}]
+}
+
+# ptap strip with its Metal1
+proc tie {x y1 y2} {
+    rect ptap $x $y1 [expr {$x + 0.5}] $y2
+    rect ptapc [expr {$x + 0.12}] [expr {$y1 + 0.12}] [expr {$x + 0.38}] [expr {$y2 - 0.12}]
+    rect m1 $x $y1 [expr {$x + 0.5}] $y2
+}
+
 # SERIES ARMS
 # Four rows of 18 fingers per arm, arm a above the axis y = 0 and arm b mirrored below it.
 # Rows alternate in direction, so each gap between rows holds one wide bus, of c or of the
-# arm port, from Metal1 to TopMetal1. The generator's gate contacts would block the gaps,
-# so the rows are drawn without them and their gates are joined by a poly bar on the arm
-# side, contacted beyond the last finger. Substrate ties run down both ends of the rows.
+# arm port, from Metal1 to TopMetal1. Two contact columns per strip halve the contact
+# resistance, which otherwise alone takes the drawn Ron past its limit at ff_cold.
 
 set series_cols 2
-set series_pitch [expr {$series_cols == 1 ? 0.51 : 0.85}]
-set series_m1 [expr {$series_cols == 1 ? 0.13 : 0.3}]
+set series_pitch [expr {0.51 + 0.34 * ($series_cols - 1)}]
+set series_m1 [expr {0.13 + 0.17 * ($series_cols - 1)}]
 set series_nf 18
 set rows 4
-set row_pitch 6.5
+set row_pitch 7.0
 set bus_m1 [expr {$row_pitch / 2 - 1.405}]
 set bus_half [expr {$row_pitch / 2 - 1.37}]
 set arm_top [expr {$rows * $row_pitch + $bus_half}]
 
 set first [stripe 0 $series_nf 0 $series_pitch]
 set last [stripe 0 $series_nf $series_nf $series_pitch]
-set active_right [expr {$last + ($series_cols == 1 ? 0.15 : 0.32)}]
-set contact_x [expr {$active_right + 0.37}]
+set contact_x [row_contact 0 $series_nf $series_cols]
 set gb_x [expr {$contact_x + 0.75}]
 set sb_x [expr {$gb_x + 0.7}]
 set tie_right [expr {$sb_x + 0.55}]
 set arm_left [expr {$tie_right + 0.9}]
-set arm_right [expr {$arm_left + 3.0}]
-set tie_left [expr {-$active_right - 0.9}]
+set arm_right [expr {$arm_left + 5.0}]
+set tie_left [expr {$first - 0.32 - 0.9}]
 set c_right [expr {$tie_left - 0.4}]
-set c_left [expr {$c_right - 3.5}]
+set c_left [expr {$c_right - 5.0}]
 set drop_y [expr {($rows - 1) * $row_pitch + $bus_half + 0.62}]
-
-set series "w 2.585 l 0.13 nf $series_nf m 1 guard 0 conn_gates 0 topc 0 botc 0 ccols $series_cols"
 
 foreach arm {a b} side {1 -1} {
     for {set i 0} {$i < $rows} {incr i} {
         set y [expr {$side * ($row_pitch / 2 + $i * $row_pitch)}]
         set c_dir [expr {$i % 2 ? $side : -$side}]
-        set a_dir [expr {-$c_dir}]
-        place sg13_lv_nmos xs${arm}$i 0 $y $series
-
-        # stripes into the buses on either side
-        for {set k 0} {$k <= $series_nf} {incr k} {
-            set x [stripe 0 $series_nf $k $series_pitch]
-            set dir [expr {$k % 2 ? $a_dir : $c_dir}]
-            set y_bus [expr {$y + $dir * $row_pitch / 2}]
-            rect m1 [expr {$x - $series_m1}] $y [expr {$x + $series_m1}] $y_bus
-            rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $y_bus
-        }
-
-        # gate bar and its contact
-        set y_bar [expr {$y + $a_dir * 1.465}]
-        rect poly [expr {$first + $series_pitch / 2 - 0.065}] [expr {$y_bar - 0.1}] [expr {$contact_x + 0.18}] [expr {$y_bar + 0.1}]
-        rect poly [expr {$contact_x - 0.18}] [expr {$y_bar - 0.18}] [expr {$contact_x + 0.18}] [expr {$y_bar + 0.18}]
-        rect pc [expr {$contact_x - 0.08}] [expr {$y_bar - 0.08}] [expr {$contact_x + 0.08}] [expr {$y_bar + 0.08}]
-        rect m1 [expr {$contact_x - 0.18}] [expr {$y_bar - 0.18}] [expr {$contact_x + 0.18}] [expr {$y_bar + 0.18}]
-        rect via1 [expr {$contact_x - 0.1}] [expr {$y_bar - 0.1}] [expr {$contact_x + 0.1}] [expr {$y_bar + 0.1}]
+        switch_row xs${arm}$i 0 $y $series_nf $series_cols 2.585 $c_dir [expr {$row_pitch / 2}] 1.465
     }
 
     # gate strap over the contacts
@@ -171,71 +187,80 @@ for {set j [expr {-$rows}]} {$j <= $rows} {incr j} {
     }
 }
 
-# substrate ties down both ends
-foreach x [list $tie_left $tie_right] {
-    rect ptap $x -$arm_top [expr {$x + 0.5}] $arm_top
-    rect ptapc [expr {$x + 0.12}] [expr {-$arm_top + 0.12}] [expr {$x + 0.38}] [expr {$arm_top - 0.12}]
-    rect m1 $x -$arm_top [expr {$x + 0.5}] $arm_top
-}
+foreach x [list $tie_left $tie_right] {tie $x -$arm_top $arm_top}
 
-# c strap on both arms, and one strap for each arm port
+# c strap on both arms
 stack m2 m6 $c_left -$arm_top $c_right $arm_top 0.1
 
-set shunt_x -3.57
-set shunt_y [expr {$rows * $row_pitch + $bus_m1 + 2.65}]
-foreach side {1 -1} {
-    stack m2 m6 $arm_left [expr {$side * 0.82}] $arm_right [expr {$side * ($shunt_y - 0.105)}] 0.1
-}
-
 # SHUNTS AND TERMINATIONS
-# Each arm shunt is one row of 32 fingers beyond the arm, drains (arm side) toward the
-# series rows and sources (termination side) toward the rppd. The stripes carry vias on
-# their own half only, which halves the drain-to-source coupling of the off shunt. The
-# termination return is the rppd's outer bar, taken up to a TopMetal1 plate.
+# Each arm shunt is one switch row of 32 fingers beyond the arm, between a Metal1 bus to
+# the arm strap and one to its rppd. The termination return is the rppd's outer bar, taken
+# up to TopMetal1 and on to the TopMetal2 ground.
 
+set shunt_x -3.57
 set shunt_nf 32
-set term_y [expr {$shunt_y + 5.3}]
+set shunt_first [stripe $shunt_x $shunt_nf 0]
+set shunt_last [stripe $shunt_x $shunt_nf $shunt_nf]
+set shunt_contact [row_contact $shunt_x $shunt_nf 1]
+set arm_bus_lo [expr {$rows * $row_pitch + $bus_half + 0.4}]
+set arm_bus_hi [expr {$arm_bus_lo + 1.8}]
+set shunt_y [expr {$arm_bus_hi + 1.36}]
+set term_bus_lo [expr {$shunt_y + 1.36}]
+set term_bus_hi [expr {$term_bus_lo + 1.8}]
+set term_y [expr {$term_bus_hi + 2.8}]
+set ground_left 3.3
+set ground_right 7.3
 
 foreach arm {a b} side {1 -1} {
     set y [expr {$side * $shunt_y}]
-    if {$side == 1} {set halves "viadrn +45 viasrc -45"} else {set halves "viadrn -45 viasrc +45"}
-    place sg13_lv_nmos xt$arm $shunt_x $y "w 2.5 l 0.13 nf $shunt_nf m 1 guard 1 conn_gates 1 $halves"
-    set near_lo [expr {$y - $side * 1.115}]
-    set near_hi [expr {$y - $side * 0.105}]
-    set far_lo [expr {$y + $side * 0.105}]
-    set far_hi [expr {$y + $side * 1.115}]
-    rect m3 [expr {[stripe $shunt_x $shunt_nf 0] - 0.1}] $near_lo [expr {$arm_left + 0.1}] $near_hi
-    rect m3 [expr {[stripe $shunt_x $shunt_nf 1] - 0.1}] $far_lo [expr {[stripe $shunt_x $shunt_nf 31] + 0.1}] $far_hi
-    stripe_vias $shunt_x $shunt_nf 0 [expr {$y - $side * 0.9}] [expr {$y - $side * 0.3}]
-    stripe_vias $shunt_x $shunt_nf 1 [expr {$y + $side * 0.3}] [expr {$y + $side * 0.9}]
+    switch_row xt$arm $shunt_x $y $shunt_nf 1 2.5 [expr {-$side}] 2.0 1.425
 
+    # bus to the arm strap
+    set b1 [expr {$side * $arm_bus_lo}]
+    set b2 [expr {$side * $arm_bus_hi}]
+    rect m1 [expr {$shunt_first - 0.13}] $b1 [expr {$shunt_last + 0.13}] $b2
+    rect via1 [expr {$shunt_first - 0.07}] [expr {$b1 + $side * 0.06}] [expr {$shunt_last + 0.07}] [expr {$b2 - $side * 0.06}]
+    stack m2 m3 [expr {$shunt_first - 0.13}] $b1 [expr {$arm_left - 0.3}] $b2
+    stack m3 m5 [expr {$shunt_first - 0.13}] $b1 [expr {$contact_x - 0.6}] $b2
+    foreach layer {m2 m3} {rect $layer [expr {$arm_left - 0.3}] $b1 $arm_left $b2}
+    stack m2 m6 $arm_left [expr {$side * 0.82}] $arm_right $b2 0.1
+
+    # bus to the rppd, up over its ring onto its inner bar
     set yt [expr {$side * $term_y}]
     place rppd rt$arm $shunt_x $yt "w 20 l 3.0 bar 0"
-    set bar_lo [expr {$yt - $side * 1.925}]
-    set bar_hi [expr {$yt - $side * 1.555}]
-    stack m2 m3 -13.5 $bar_lo 3.3 $bar_hi
-    foreach x {-11.0 -8.0 -5.0 -2.0 1.0} {
-        rect m3 [expr {$x - 0.5}] $far_lo [expr {$x + 0.5}] $bar_hi
-    }
-    pin t$arm m3 2.3 [expr {min($bar_lo, $bar_hi)}] 3.3 [expr {max($bar_lo, $bar_hi)}]
+    set t1 [expr {$side * $term_bus_lo}]
+    set t2 [expr {$side * $term_bus_hi}]
+    set source_first [expr {[stripe $shunt_x $shunt_nf 1] - 0.13}]
+    set source_last [expr {[stripe $shunt_x $shunt_nf [expr {$shunt_nf - 1}]] + 0.13}]
+    rect m1 $source_first $t1 $source_last $t2
+    rect via1 [expr {$source_first + 0.06}] [expr {$t1 + $side * 0.06}] [expr {$source_last - 0.06}] [expr {$t2 - $side * 0.06}]
+    stack m2 m3 $source_first $t1 $source_last [expr {$yt - $side * 1.555}]
+    pin t$arm m3 [expr {$source_last - 1.0}] [expr {min($t1, $t2)}] $source_last [expr {max($t1, $t2)}]
 
-    stack m2 m5 -13.5 [expr {$yt + $side * 1.555}] 3.3 [expr {$yt + $side * 1.925}]
-    stack m5 m6 -13.5 [expr {$yt + $side * 1.2}] 3.3 [expr {$yt + $side * 2.5}]
-    rect m6 [expr {$c_left - 11.46}] [expr {$yt + $side * 0.9}] 7.6 [expr {$yt + $side * 2.9}]
+    foreach x [list [expr {$shunt_first - 1.05}] [expr {$shunt_contact + 0.6}]] {
+        tie $x [expr {$y - 1.25}] [expr {$y + 1.25}]
+    }
+
+    # return from the outer bar to TopMetal2
+    stack m2 m5 -13.5 [expr {$yt + $side * 1.555}] 3.0 [expr {$yt + $side * 3.4}]
+    set plate_left [expr {$side == 1 ? $c_left - 11.46 : -13.5}]
+    rect m6 $plate_left [expr {$yt + $side * 0.3}] [expr {$ground_right + 1.0}] [expr {$yt + $side * 4.3}]
+    stack m5 m6 -13.5 [expr {$yt + $side * 1.555}] 3.0 [expr {$yt + $side * 3.4}]
+    stack m6 m7 [expr {$ground_left - 1.0}] [expr {$yt + $side * 0.3}] [expr {$ground_right + 1.0}] [expr {$yt + $side * 4.3}] 0.0
 }
 
 # GATE CHANNEL
 # Four gate lines come down between the series rows and the arm straps: the shunt of arm a,
 # the series gate of arm a, then those of arm b, which drop to Metal1 to pass arm a.
 
-set channel [dict create sa 4.0 ga $contact_x gb $gb_x sb $sb_x]
+set channel [dict create sa $shunt_contact ga $contact_x gb $gb_x sb $sb_x]
 set jog [dict create sa [expr {$term_y - 0.3}] ga [expr {$term_y - 0.9}] gb [expr {$term_y - 1.5}] sb [expr {$term_y - 2.1}]]
-set drop [dict create sa [expr {$shunt_y + 1.47}] ga $drop_y gb $drop_y sb $drop_y]
+set drop [dict create sa [expr {$shunt_y + 1.425}] ga $drop_y gb $drop_y sb $drop_y]
 
 dict for {net x} $channel {
     rect m4 [expr {$x - 0.15}] [expr {[dict get $jog $net] + 0.15}] [expr {$x + 0.15}] [dict get $drop $net]
 }
-via_stack m2 m4 4.0 [expr {$shunt_y + 1.47}] 0.6 0.25
+via_stack m2 m4 $shunt_contact [expr {$shunt_y + 1.425}]
 via_stack m2 m4 $contact_x $drop_y
 via_stack m1 m4 $gb_x $drop_y
 via_stack m1 m4 $sb_x $drop_y
@@ -245,23 +270,18 @@ rect m1 [expr {$gb_x - 0.15}] $drop_y [expr {$gb_x + 0.15}] [expr {$b_contact - 
 rect m2 [expr {$contact_x - 0.2}] [expr {$b_contact - 0.2}] [expr {$gb_x + 0.2}] [expr {$b_contact + 0.2}]
 rect via1 [expr {$gb_x - 0.1}] [expr {$b_contact - 0.1}] [expr {$gb_x + 0.1}] [expr {$b_contact + 0.1}]
 
-set b_bar [expr {-$shunt_y - 1.47}]
-rect m1 [expr {$sb_x - 0.15}] $drop_y [expr {$sb_x + 0.15}] [expr {$b_bar - 0.25}]
-rect m2 4.5 [expr {$b_bar - 0.1}] [expr {$sb_x + 0.15}] [expr {$b_bar + 0.1}]
+set b_bar [expr {-$shunt_y - 1.425}]
+rect m1 [expr {$sb_x - 0.15}] $drop_y [expr {$sb_x + 0.15}] [expr {$b_bar - 0.2}]
+rect m2 $shunt_contact [expr {$b_bar - 0.2}] [expr {$sb_x + 0.2}] [expr {$b_bar + 0.2}]
 rect via1 [expr {$sb_x - 0.1}] [expr {$b_bar - 0.1}] [expr {$sb_x + 0.1}] [expr {$b_bar + 0.1}]
 
 # TopMetal2 ground over the channel, from one termination return to the other and the port
-set ground_left 4.3
-set ground_right 6.7
 set top_edge [expr {$term_y + 26.1}]
-rect m7 $ground_left [expr {-$term_y - 2.9}] $ground_right $top_edge
-foreach side {1 -1} {
-    stack m6 m7 $ground_left [expr {$side * ($term_y + 0.9)}] $ground_right [expr {$side * ($term_y + 2.9)}] 0.0
-}
+rect m7 $ground_left [expr {-$term_y - 4.3}] $ground_right $top_edge
 
 # COMMON NODE
-# The calibration shunt and the top-up MIM sit left of the c strap in the upper half, so
-# the port at c stays open on the left. Their ground is a Metal5 link to the TopMetal1 plate.
+# The calibration shunt sits left of the c strap in the upper half, so the port at c stays
+# open on the left. Its ground is a Metal5 link up to the TopMetal1 plate of arm a.
 
 set calshunt_x [expr {$c_left - 5.46}]
 set calshunt_y 12.8
@@ -279,13 +299,7 @@ stack m3 m5 $link_left [expr {$calshunt_y + 0.105}] $link_right [expr {$calshunt
 rect m2 [expr {$link_left - 1.1}] [expr {$calshunt_y + 1.37}] [expr {$first_c + 0.1}] [expr {$calshunt_y + 1.57}]
 via_stack m2 m3 [expr {$link_left - 0.95}] [expr {$calshunt_y + 1.47}] 0.6 0.25
 
-set mim_x [expr {$c_left - 4.96}]
-set mim_y 6.05
-set mim_side 5.89
-place cap_cmim xm $mim_x $mim_y "w $mim_side l $mim_side"
-rect m6 [expr {$c_left - 2.36}] 4.0 [expr {$c_left + 0.1}] 8.0
-rect m5 $link_left 3.0 [expr {$mim_x - 3.5}] 9.0
-rect m5 $link_left 3.0 $link_right [expr {$term_y + 2.9}]
+rect m5 $link_left [expr {$calshunt_y + 0.105}] $link_right [expr {$term_y + 2.9}]
 stack m5 m6 $link_left [expr {$term_y + 0.9}] $link_right [expr {$term_y + 2.9}] 0.1
 
 # DRIVERS
