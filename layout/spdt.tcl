@@ -14,12 +14,12 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Metals from bottom to top, with the via between each one and the next.
+# metal and via order
 set metals {m1 m2 m3 m4 m5 m6 m7}
 set vias {via1 via2 via3 via4 via5 via6}
 
-# Paints metals lo..hi over one box and fills it with the vias between them. The top
-# vias need wider landings, so their cut areas keep larger margins.
+# Metals lo..hi over one box, each via filling the box less a margin. TopVia1 needs
+# 0.42 um of TopMetal1 round its cuts, so its margin is wider.
 proc stack {lo hi x1 y1 x2 y2 {margin 0.06}} {
     global metals vias
     set a [lsearch $metals $lo]
@@ -34,7 +34,7 @@ proc stack {lo hi x1 y1 x2 y2 {margin 0.06}} {
     }
 }
 
-# A single cut from metal lo up to metal hi, on pads w by h centred at x y.
+# one cut from lo up to hi
 proc via_stack {lo hi x y {w 0.4} {h 0.4}} {
     global metals vias
     set a [lsearch $metals $lo]
@@ -64,6 +64,7 @@ proc place {device name x y params} {
     select clear
 }
 
+# labelled patch in the top cell
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -76,7 +77,7 @@ proc stripe {x nf k {pitch 0.51}} {
     return [expr {$x - $pitch * $nf / 2.0 + $pitch * $k}]
 }
 
-# Via2 on the stripes of one parity, within one half of the device.
+# via2 on one parity of stripes
 proc stripe_vias {x nf parity y1 y2} {
     for {set k $parity} {$k <= $nf} {incr k 2} {
         set xs [stripe $x $nf $k]
@@ -85,10 +86,10 @@ proc stripe_vias {x nf parity y1 y2} {
 }
 
 # SWITCH ROWS
-# The generator's gate contacts would block the space between rows, so switch rows are
-# drawn without them. Their gates are joined by a poly bar on the source side and contacted
-# beyond the last finger, which leaves both sides free for Metal1 buses. Each drain strip
-# runs out on Metal1 to one side and each source strip to the other, by reach.
+# The generator's gate contacts would block the space beside a row, so switch rows are
+# drawn without them and their gates are joined by a poly bar on the source side,
+# contacted beyond the last finger. Drain strips then run out on Metal1 to one side and
+# source strips to the other, straight into wide buses.
 
 proc switch_row {name x y nf cols w dir reach bar} {
     set pitch [expr {0.51 + 0.34 * ($cols - 1)}]
@@ -109,13 +110,13 @@ proc switch_row {name x y nf cols w dir reach bar} {
     rect m2 [expr {$gate - 0.2}] [expr {$y_bar - 0.2}] [expr {$gate + 0.2}] [expr {$y_bar + 0.2}]
 }
 
-# x of the gate contact of a switch row
+# x of a row's gate contact
 proc row_contact {x nf cols} {
     set pitch [expr {0.51 + 0.34 * ($cols - 1)}]
     return [expr {$x + $pitch * $nf / 2.0 + 0.15 + 0.17 * ($cols - 1) + 0.37}]
 }
 
-# ptap strip with its Metal1
+# ptap strip
 proc tie {x y1 y2} {
     rect ptap $x $y1 [expr {$x + 0.5}] $y2
     rect ptapc [expr {$x + 0.12}] [expr {$y1 + 0.12}] [expr {$x + 0.38}] [expr {$y2 - 0.12}]
@@ -124,9 +125,9 @@ proc tie {x y1 y2} {
 
 # SERIES ARMS
 # Four rows of 18 fingers per arm, arm a above the axis y = 0 and arm b mirrored below it.
-# Rows alternate in direction, so each gap between rows holds one wide bus, of c or of the
-# arm port, from Metal1 to TopMetal1. Two contact columns per strip halve the contact
-# resistance, which otherwise alone takes the drawn Ron past its limit at ff_cold.
+# Rows alternate in direction, so each gap between rows holds one bus, of c or of the arm
+# port, from Metal1 to TopMetal1. Strips carry two contact columns to halve their contact
+# resistance, because with one column the drawn Ron exceeds its 10% limit at ff_cold.
 
 set series_cols 2
 set series_pitch [expr {0.51 + 0.34 * ($series_cols - 1)}]
@@ -275,7 +276,7 @@ rect m1 [expr {$sb_x - 0.15}] $drop_y [expr {$sb_x + 0.15}] [expr {$b_bar - 0.2}
 rect m2 $shunt_contact [expr {$b_bar - 0.2}] [expr {$sb_x + 0.2}] [expr {$b_bar + 0.2}]
 rect via1 [expr {$sb_x - 0.1}] [expr {$b_bar - 0.1}] [expr {$sb_x + 0.1}] [expr {$b_bar + 0.1}]
 
-# TopMetal2 ground over the channel, from one termination return to the other and the port
+# TopMetal2 ground spine
 set top_edge [expr {$term_y + 26.1}]
 rect m7 $ground_left [expr {-$term_y - 4.3}] $ground_right $top_edge
 
@@ -323,7 +324,7 @@ proc track_y {level net} {
     }
 }
 
-# A Metal3 stub from y0 to the track of net, with its via3.
+# Metal3 stub to a track
 proc stub {x w y0 level net} {
     set yt [track_y $level $net]
     set half [expr {$w / 2}]
@@ -355,7 +356,7 @@ foreach column $columns {
     place sg13_lv_nmos xn$j $xn $nmos_y "w 1 l 0.13 nf 1 m 1 guard 1 conn_gates 1"
     place sg13_lv_pmos xp$j $xp $pmos_y "w 2 l 0.13 nf $pnf m 1 guard 1 conn_gates 1"
 
-    # The generator's gate bars on one finger are under the Metal2 minimum area.
+    # Widen the one-finger gate bars, which are under the Metal2 minimum area.
     foreach side {1 -1} {
         rect m2 [expr {$xn - 0.4}] [expr {$nmos_y + $side * 0.62}] [expr {$xn + 0.4}] [expr {$nmos_y + $side * 0.82}]
         if {$pnf == 1} {
