@@ -1,10 +1,11 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/borlag.toml
+CONFIGS := signoff/spdt.toml signoff/borlag.toml
 PYTHON ?= python3
 
 .PHONY: all sim test pytest signoff review clean
 
-all: cosim logic-power
+all: cosim logic-power layout pex
 
 # S-parameters of all 16 states at tt, with the plot
 sim:
@@ -14,8 +15,11 @@ sim:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration is run, and the target fails after the last if any of them failed.
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 test: all pytest signoff
 

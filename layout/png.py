@@ -6,7 +6,7 @@ import sys
 import klayout.lay as lay
 
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-WIDTH_PX = 900
+LONGER_SIDE_PX = 640
 
 
 def main(source, target):
@@ -18,9 +18,9 @@ def main(source, target):
     view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
     box = view.cellview(0).cell.dbbox()
-    height = max(100, int(WIDTH_PX * box.height() / box.width()))
+    scale = LONGER_SIDE_PX / max(box.width(), box.height())
     view.zoom_box(box)
-    view.save_image(target, WIDTH_PX, height)
+    view.save_image(target, max(100, int(box.width() * scale)), max(100, int(box.height() * scale)))
 
 
 if __name__ == "__main__":

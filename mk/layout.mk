@@ -1,8 +1,8 @@
-LAYOUT_CELLS := dpdt spdt
+LAYOUT_CELLS := spdt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_WORK := build/layout
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png pex
 
 layout: $(foreach cell,$(LAYOUT_CELLS),$(LAYOUT_WORK)/$(cell).gds)
 
@@ -18,3 +18,14 @@ $(LAYOUT_WORK)/%.gds: layout/%.tcl layout/extblock.py
 
 doc/img/%_layout.png: $(LAYOUT_WORK)/%.gds layout/png.py
 	$(PYTHON) layout/png.py $< $@
+
+# LINE NETLISTS
+# The line simulates each drawn cell from Magic's capacitance-only extraction with its
+# fingers merged (borlag.pex), because one device per finger made the sparams bench three
+# times slower and the transient benches far slower again. Emptying the cell's pex entry
+# makes signoff extract hand back Magic's own netlist.
+pex: $(foreach cell,$(LAYOUT_CELLS),build/pex/$(cell).spice)
+
+build/pex/%.spice: $(LAYOUT_WORK)/%.gds spice/%.spice borlag/pex.py
+	$(SIGNOFF) extract $(CONFIG) $* -D $*_pex= --to build/pex/magic --out build/pex/magic.$*
+	$(PYTHON) -m borlag.pex build/pex/magic/$*.spice $@

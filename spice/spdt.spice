@@ -13,9 +13,6 @@ XRtb tb vss vss rppd w=20u l=3.0u b=0
 * COMMON-NODE CALIBRATION SHUNT
 XMc c gc_g vss vss sg13_lv_nmos w=40u l=0.13u ng=16   ; 16 ohm is enough to hold the port down
 
-* NODE CAPACITANCE
-* No top-up MIM: the drawn cell's wiring alone takes c and the selected arm past 300 fF.
-
 * GATE RESISTORS
 * Every RF gate sees its driver through 5 kohm, so it floats above 100 MHz and the
 * swing across gate oxide stays small at high input power.

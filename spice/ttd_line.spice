@@ -3,7 +3,7 @@
 * SWITCH NODES
 * Capacitance of a conducting switch cell's node, from the extracted cells in the line at tt.
 * Every inductor that meets a switch node is sized from it.
-.param cspdt=300f
+.param cspdt=528f
 .param cdpdt=300f
 
 * PORTS

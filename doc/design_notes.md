@@ -36,6 +36,56 @@ run that showed it is named with each one.
   `code.dat`.
 - Fix: the deck walks a list of file names with foreach.
 
+## Drawn cells
+
+### SPDT series rows with generator stripes
+- Failed: the first drawn SPDT, four rows of 18 fingers per arm with the generator's guard rings
+  and gate bars and Metal3 to Metal5 strips over each half of the stripes, read a drawn Ron 22%
+  above the schematic's at tt and 28% at ff_cold, with 496 fF at the common node
+  (`signoff sim signoff/spdt.toml ron --corner tt`).
+- Cause: only two Via2 cuts fit on each half stripe, about 6.8 ohm per strip, and the strips
+  over the stripes coupled c to the off arm by 83 fF.
+- Fix: the rows are drawn without gate contacts, and each drain and source strip runs out on
+  Metal1 into a bus in the gap between rows.
+
+### SPDT Ron at ff_cold with one contact column
+- Failed: with the generator's single contact column, ff_cold stayed at 10.9% or more over the
+  schematic's Ron even at a 9 um row pitch (`signoff sim signoff/spdt.toml ron --corner ff_cold`).
+- Cause: Magic gives each diffusion contact about 17 ohm, which alone adds about 5% at tt.
+- Fix: two contact columns. They add about 99 fF of junction capacitance to the node.
+
+### SPDT calibration termination
+- Failed: the drawn termination at a first read 58.3 ohm against the schematic's 50.6 ohm at tt.
+- Cause: the shunt rows with Metal3 strips added 4.9 ohm and a ground return with one TopVia2
+  cut added 3.4 ohm.
+- Fix: the shunt is drawn like the series rows, with wider return stacks and four TopVia2 cuts.
+  It now reads 53.6 ohm. About 1.7 ohm of the rest is the rppd heads, which Magic extracts at
+  1.06 ohm each where the model removes 0.225 ohm.
+
+### Switch nodes of the drawn SPDT
+- Failed: the drawn SPDT has no room for its top-up MIM. Its common node with the selected arm
+  reads 528 fF in the line's capacitance-only extraction at tt, against the 300 fF design value
+  (`signoff sim signoff/borlag.toml switch --corner tt`).
+- Cause: the wiring adds 217 fF over the 300 fF value, about 99 fF of it junction area from the
+  second contact column, 60 fF from c to the off arm and 55 fF from c to ground.
+- Fix: the line's port inductors, rail transitions and thru rails at an SPDT are sized from the
+  node's extracted value (cspdt in spice/ttd_line.spice), by the same L = Z0^2 (Ca + Cb) / 2.
+  With schematic DPDTs, the sparams bench then gave 3.73 dB of reference loss and 13.09 and
+  13.17 dB of return loss at tt, and 4.56, 11.88 and 11.89 dB at ss_hot. An emulation with every
+  switch node raised to 500 fF of plain shunt capacitance, and the inductors resized, still
+  gave 11.89 dB of return loss at ss_hot, so it is coupling between RF nets rather than the
+  node's size that the line cannot absorb.
+
+### One device per finger in the line
+- Failed: with Magic's extraction of the SPDT, one device for each of its 246 fingers, the
+  sparams bench at tt ran 73 s against 8 s on the schematic, and a startup run took 12% longer.
+- Cause: every finger is a PSP instance of its own.
+- Fix: the line simulates each drawn cell from Magic's capacitance-only netlist with the
+  fingers of each device merged into one instance with the summed width and junction geometry
+  and ng set to the finger count (`python3 -m borlag.pex`, run by `make pex`). The sparams
+  bench then took 22 s. The merged netlist read 3.95 dB of reference loss and 10.06 dB of input
+  return loss for the first drawn SPDT, where the unmerged one read 4.02 and 9.97 dB.
+
 ## Comparator
 
 ### A second conversion stage for the dump and clock
