@@ -1,4 +1,5 @@
-LAYOUT_CELLS := dpdt spdt
+# Only the cells whose script is there yet are built.
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/dpdt.tcl layout/spdt.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_WORK := build/layout
 
