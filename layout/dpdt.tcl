@@ -46,64 +46,36 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
-cellname create dpdt
-load dpdt
-cellname delete (UNNAMED)
-
-# The four switches are 72 fingers each, folded into rows of nf fingers. Rows come in pairs
-# that share a drain plate, and each switch's pairs are spread over the whole height.
-# Gates are contacted on the drain side only, so that the sources leave on Metal1 and skip
-# a Via1, which is a third of the stripe resistance.
-set nf 12
-set npair [expr {144 / $nf}]
+# SWITCH BLOCK
+# One cell, placed four times around a ring: a, Maa, a2, Mba, b, Mbb, b2, Mab. Each switch is
+# 72 fingers in two pairs of rows. The sources leave the rows on Metal1 into combs that run
+# left to the source spine, the drains on Metal2 into a bus between the rows of a pair that
+# runs right to the drain spine, so that no metal of one terminal lies over the other.
+set nf 18
+set npair 2
 set band 3.0
-set midgap 0.6
 set xr [expr {0.4 + 0.51 * $nf}]
 set hm1 [expr {$band / 2.0}]
 set hm2 [expr {($band - 0.2) / 2.0}]
+set ws 4.0
+set gap 0.9
+set reach 10.0
+set bus {m2 m3 m4 m5}
+set spine {m2 m3 m4 m5 m6}
 
-# ZONES
-# left of the array: the inner spine (b) over the gate lines, then the outer spine (a);
-# right of it: the inner spine (a2) over the ground line, then the outer spine (b2)
-set wi 8.0
-set wo 10.0
-set wgap 1.64
-set xline 0.8
-set xbi1 -0.3
-set xbi0 [expr {$xbi1 - $wi}]
-set xao1 [expr {$xbi0 - $wgap}]
-set xao0 [expr {$xao1 - $wo}]
-set xgnd [expr {$xr + 0.3}]
-set xai0 [expr {$xr + 0.3}]
-set xai1 [expr {$xai0 + $wi}]
-set xbo0 [expr {$xai1 + $wgap}]
-set xbo1 [expr {$xbo0 + $wo}]
-set rgap 0.3
-set dx0 0.3
-set sx1 [expr {$xr - 0.6}]
-set upper {m3 m4 m5}
-set outer {m2 m3 m4 m5 m6}
-set inner {m4 m5 m6}
-
-# PAIRS
-set switch {}
-set left {}
-set right {}
 for {set p 0} {$p < $npair} {incr p} {
-    lappend switch [lindex {aa ab bb ba} [expr {$p % 4}]]
-    lappend left [lindex {a a b b} [expr {$p % 4}]]
-    lappend right [lindex {a2 b2 b2 a2} [expr {$p % 4}]]
+    lappend ypair [expr {$p * (6.7 + $band)}]
 }
-set y 0.0
-for {set p 0} {$p < $npair} {incr p} {
-    if {$p > 0} {
-        set y [expr {$y + 6.7 + $band}]
-        if {[lindex $left $p] ne [lindex $left [expr {$p - 1}]]} {set y [expr {$y + $midgap}]}
-    }
-    lappend ypair $y
-}
-set ybot [expr {[lindex $ypair 0] - 0.03 - $hm2}]
+set ybot [expr {-0.03 - $hm2}]
 set ytop [expr {[lindex $ypair end] + 3.7 + 3.17 + $hm2}]
+set xs0 [expr {-$gap - $ws}]
+set xs1 [expr {-$gap}]
+set xd0 [expr {$xr + $gap}]
+set xd1 [expr {$xr + $gap + $ws}]
+
+cellname create dpdt_switch
+load dpdt_switch
+cellname delete (UNNAMED)
 
 for {set p 0} {$p < $npair} {incr p} {
     set y [lindex $ypair $p]
@@ -126,121 +98,147 @@ for {set p 0} {$p < $npair} {incr p} {
     # side only (pSD.j), so the rows have no ring and share this tie between the gate bars.
     rect psd 0.0 [expr {$y + 3.27}] $xr [expr {$y + 3.57}]
     rect psc 0.07 [expr {$y + 3.34}] [expr {$xr - 0.07}] [expr {$y + 3.5}]
-    rect m1 0.0 [expr {$y + 3.29}] [expr {$xgnd + 0.5}] [expr {$y + 3.55}]
+    rect m1 0.0 [expr {$y + 3.29}] [expr {$xr + 0.55}] [expr {$y + 3.55}]
 
-    # drain plate over both rows, and its upper region
-    set d0 [expr {$y + 0.21}]
-    set d1 [expr {$yd + 2.93}]
-    set u0 [expr {$y + 1.475 + $rgap / 2}]
-    set u1 [expr {$yd + 1.665 - $rgap / 2}]
-    if {[lindex $right $p] eq "a2"} {
-        rect m2 0.05 $d0 $xai1 $d1
-        stack $upper $dx0 $u0 $xai0 $u1 [expr {$dx0 + 0.06}] [expr {$xai0 - 0.35}]
-        rect m3 $xai0 $u0 $xai1 $u1
-        vias via2 0.05 [expr {$u0 + 0.06}] [expr {$xai1 - 0.06}] [expr {$u1 - 0.06}]
-        vias via3 [expr {$xai0 + 0.06}] [expr {$u0 + 0.06}] [expr {$xai1 - 0.06}] [expr {$u1 - 0.06}]
-    } else {
-        rect m2 0.05 $d0 $xbo1 $d1
-        rect m3 [expr {$xai0 - 0.3}] $u0 $xbo1 $u1
-        stack $upper $dx0 $u0 [expr {$xai0 - 0.3}] $u1
-        vias via2 0.05 [expr {$u0 + 0.06}] [expr {$xbo0 - 0.35}] [expr {$u1 - 0.06}]
-    }
+    # drain bus between the gate bars, ending where the source stripes end
+    set b0 [expr {$y + 2.7}]
+    set b1 [expr {$yd + 0.44}]
+    stack $bus 0.05 $b0 [expr {$xd0 + 0.5}] $b1 0.1 [expr {$xd0 - 0.3}]
 
-    # gates join at the left end and run to their line, over the others on Metal2
-    set line [lsearch {bb aa ba ab} [lindex $switch $p]]
-    set xl [expr {-$xline - 0.6 * $line}]
+    # gate bars join at the left end
     rect m1 -0.55 [expr {$y + 2.91}] 0.3 [expr {$y + 3.07}]
     rect m1 -0.55 [expr {$yd + 0.07}] 0.3 [expr {$yd + 0.23}]
-    rect m1 -0.55 [expr {$y + 2.91}] -0.25 [expr {$yd + 0.23}]
-    if {$line == 0} {
-        rect m1 [expr {$xl - 0.3}] [expr {$y + 3.22}] -0.25 [expr {$y + 3.62}]
-    } else {
-        rect via1 -0.5 [expr {$y + 3.32}] -0.3 [expr {$y + 3.52}]
-        rect m2 [expr {$xl - 0.3}] [expr {$y + 3.27}] -0.25 [expr {$y + 3.57}]
-        rect via1 [expr {$xl - 0.25}] [expr {$y + 3.32}] [expr {$xl - 0.05}] [expr {$y + 3.52}]
-    }
 }
 
 # SOURCE COMBS
-# A comb shared by two pairs is drawn once; half combs at the ends and where the node changes.
 set bands {}
-for {set p 0} {$p <= $npair} {incr p} {
-    set below [expr {$p > 0 ? [lindex $left [expr {$p - 1}]] : ""}]
-    set above [expr {$p < $npair ? [lindex $left $p] : ""}]
-    if {$below ne ""} {set yd [expr {[lindex $ypair [expr {$p - 1}]] + 3.7}]}
-    if {$above ne ""} {set yu [lindex $ypair $p]}
-    if {$below ne "" && $below eq $above} {
-        lappend bands [list $below [expr {$yd + 3.07}] [expr {$yu + 0.07}] [expr {$yd + 3.17}] [expr {$yu - 0.03}] \
-            [expr {$yd + 1.665 + $rgap / 2}] [expr {$yu + 1.475 - $rgap / 2}]]
-        continue
-    }
-    if {$below ne ""} {
-        lappend bands [list $below [expr {$yd + 3.07}] [expr {$yd + 3.07 + $hm1}] [expr {$yd + 3.17}] \
-            [expr {$yd + 3.17 + $hm2}] [expr {$yd + 1.665 + $rgap / 2}] [expr {$yd + 3.17 + $hm2}]]
-    }
-    if {$above ne ""} {
-        lappend bands [list $above [expr {$yu + 0.07 - $hm1}] [expr {$yu + 0.07}] [expr {$yu - 0.03 - $hm2}] \
-            [expr {$yu - 0.03}] [expr {$yu - 0.03 - $hm2}] [expr {$yu + 1.475 - $rgap / 2}]]
-    }
+set y0 [lindex $ypair 0]
+lappend bands [list [expr {$y0 + 0.07 - $hm1}] [expr {$y0 + 0.07}] [expr {$y0 - 0.03 - $hm2}] [expr {$y0 - 0.03}]]
+for {set p 1} {$p < $npair} {incr p} {
+    set yd [expr {[lindex $ypair [expr {$p - 1}]] + 3.7}]
+    set yu [lindex $ypair $p]
+    lappend bands [list [expr {$yd + 3.07}] [expr {$yu + 0.07}] [expr {$yd + 3.17}] [expr {$yu - 0.03}]]
 }
+set yd [expr {[lindex $ypair end] + 3.7}]
+lappend bands [list [expr {$yd + 3.07}] [expr {$yd + 3.07 + $hm1}] [expr {$yd + 3.17}] [expr {$yd + 3.17 + $hm2}]]
 foreach b $bands {
-    lassign $b node c0 c1 b0 b1 u0 u1
+    lassign $b c0 c1 b0 b1
     rect m1 0.0 $c0 $xr $c1
     vias via1 0.06 [expr {max($c0, $b0) + 0.06}] [expr {$xr - 0.06}] [expr {min($c1, $b1) - 0.06}]
-    if {$node eq "a"} {
-        rect m2 $xao1 $b0 $xr $b1
-        rect m3 $xao1 $u0 $sx1 $u1
-        stack $upper [expr {$xbi1 + 0.3}] $u0 $sx1 $u1 [expr {$xbi1 + 0.65}] [expr {$sx1 - 0.06}]
-        vias via2 [expr {$xao1 + 0.35}] [expr {$b0 + 0.06}] [expr {$xr - 0.2}] [expr {$b1 - 0.06}]
-    } else {
-        rect m2 $xbi0 $b0 $xr $b1
-        stack $upper $xbi0 $u0 $sx1 $u1 [expr {$xbi1 + 0.35}] [expr {$sx1 - 0.06}]
-        vias via2 [expr {$xbi0 + 0.06}] [expr {$b0 + 0.06}] [expr {$xr - 0.2}] [expr {$b1 - 0.06}]
-        vias via3 [expr {$xbi0 + 0.06}] [expr {$u0 + 0.06}] [expr {$xbi1 - 0.06}] [expr {$u1 - 0.06}]
-    }
+    stack $bus [expr {$xs1 - 0.5}] $b0 $xr $b1 [expr {$xs1 + 0.3}] [expr {$xr - 0.06}]
 }
+
+# gate and ground lines, both leaving at the top
+rect m1 -0.55 [expr {$y0 + 2.91}] -0.25 $ytop
+rect m1 [expr {$xr + 0.25}] [expr {$y0 + 3.29}] [expr {$xr + 0.55}] $ytop
 
 # SPINES
-stack $outer $xao0 $ybot $xao1 $ytop
-stack $inner $xbi0 $ybot $xbi1 $ytop
-stack $inner $xai0 $ybot $xai1 $ytop
-stack $outer $xbo0 $ybot $xbo1 $ytop
+# The drain spine runs on past the top to meet the next block, which leaves room inside the ring.
+stack $spine $xs0 $ybot $xs1 $ytop
+stack $spine $xd0 $ybot $xd1 [expr {$ytop + $reach}]
 
-# GATE AND GROUND LINES
-set ystrip [expr {$ytop + 1.5}]
-for {set line 0} {$line < 4} {incr line} {
-    set xl [expr {-$xline - 0.6 * $line}]
-    rect m1 [expr {$xl - 0.3}] [expr {[lindex $ypair 0] + 2.91}] $xl [expr {$ystrip + $line + 1.0}]
+save dpdt_switch
+
+# RING
+# Block k is turned by k quarter turns anticlockwise about the centre of the ring.
+set tx [expr {$xd0 + $ytop}]
+set ty [expr {$ytop + $reach - $xs0}]
+set cx [expr {($tx - $ty) / 2.0}]
+set cy [expr {($tx + $ty) / 2.0}]
+
+proc turn {k x y} {
+    global cx cy
+    set dx [expr {$x - $cx}]
+    set dy [expr {$y - $cy}]
+    for {set i 0} {$i < $k} {incr i} {
+        lassign [list [expr {-$dy}] $dx] dx dy
+    }
+    return [list [expr {$cx + $dx}] [expr {$cy + $dy}]]
 }
-rect m1 $xgnd $ybot [expr {$xgnd + 0.5}] [expr {$ystrip - 0.3}]
+
+proc turned {k layer x0 y0 x1 y1} {
+    lassign [turn $k $x0 $y0] u0 v0
+    lassign [turn $k $x1 $y1] u1 v1
+    rect $layer [expr {min($u0, $u1)}] [expr {min($v0, $v1)}] [expr {max($u0, $u1)}] [expr {max($v0, $v1)}]
+}
+
+cellname create dpdt
+load dpdt
+cellname delete (UNNAMED)
+
+set corner {a2 b b2 a}
+for {set k 0} {$k < 4} {incr k} {
+    lassign [turn $k 0 0] x y
+    box 0 0 0 0
+    getcell dpdt_switch [lindex {0 270 180 90} $k] child 0 0 parent ${x}um ${y}um
+
+    # Corner plates are metal only, since cuts over the spines' own would merge into odd shapes.
+    set yc [expr {$ytop + $reach}]
+    foreach layer $spine {
+        turned $k $layer $xd0 [expr {$yc - 1.5}] $xd1 [expr {$yc + 1.5}]
+    }
+    lassign [turn $k [expr {$xd0 + $ws / 2}] $yc] x y
+    pin [lindex $corner $k] m6 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+
+    # gate line onto Metal2 just inside the ring
+    turned $k m1 -0.55 $ytop -0.25 [expr {$ytop + 0.65}]
+    turned $k via1 -0.5 [expr {$ytop + 0.33}] -0.3 [expr {$ytop + 0.53}]
+    turned $k m2 -0.55 [expr {$ytop + 0.28}] -0.25 [expr {$ytop + 0.58}]
+    lappend entry [turn $k -0.4 [expr {$ytop + 0.43}]]
+}
+
+# INSIDE THE RING
+set xin0 [expr {$cx - ($xd0 - $xs0 + $reach) / 2.0}]
+set xin1 [expr {$cx + ($xd0 - $xs0 + $reach) / 2.0}]
+set yin0 [expr {$cy - ($xd0 - $xs0 + $reach) / 2.0}]
+set yin1 [expr {$cy + ($xd0 - $xs0 + $reach) / 2.0}]
+
+proc wire {layer x0 y0 x1 y1 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]
+}
+
+proc drop {x y} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    wire m1 $x [expr {$y - 0.05}] $x [expr {$y + 0.05}]
+    wire m2 $x [expr {$y - 0.05}] $x [expr {$y + 0.05}]
+}
+
+# the gate resistors and drivers as one group, centred
+set gx [expr {$cx - 6.655}]
+set ystrip [expr {$cy - 7.03}]
+proc xline {line} {
+    global gx
+    return [expr {$gx - 0.8 - 0.6 * $line}]
+}
 
 # GATE RESISTORS
 # One per gate, in line order (gbb, gaa, gba, gab), each a step higher so that its
 # Metal2 feed passes below the resistors before it.
 for {set line 0} {$line < 4} {incr line} {
-    set x [expr {2.5 * $line}]
+    set x [expr {$gx + 2.5 * $line}]
     set y [expr {$ystrip + $line}]
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::rppd r$line w 0.5 l 9.5 bar 0
-    set xl [expr {-$xline - 0.6 * $line}]
+    set xl [xline $line]
     rect via1 [expr {$xl - 0.25}] [expr {$y + 0.65}] [expr {$xl - 0.05}] [expr {$y + 0.85}]
     rect m2 [expr {$xl - 0.3}] [expr {$y + 0.565}] [expr {$x + 0.99}] [expr {$y + 0.935}]
     rect m1 [expr {$x + 0.5}] [expr {$ystrip - 0.6}] [expr {$x + 1.1}] $y
     rect m2 [expr {$x + 0.6}] [expr {$y + 10.5}] [expr {$x + 1.02}] [expr {$y + 10.96}]
     rect via2 [expr {$x + 0.71}] [expr {$y + 10.63}] [expr {$x + 0.91}] [expr {$y + 10.83}]
 }
-rect m3 0.6 [expr {$ystrip + 10.5}] 3.52 [expr {$ystrip + 11.95}]
-rect m3 5.6 [expr {$ystrip + 12.5}] 8.52 [expr {$ystrip + 13.95}]
+rect m3 [expr {$gx + 0.6}] [expr {$ystrip + 10.5}] [expr {$gx + 3.52}] [expr {$ystrip + 11.95}]
+rect m3 [expr {$gx + 5.6}] [expr {$ystrip + 12.5}] [expr {$gx + 8.52}] [expr {$ystrip + 13.95}]
 
 # DRIVERS
 # Two inverters: cross to thru, thru to swap, with the PMOS above the NMOS.
-set xinv [list 11.0 14.6]
+set xinv [list [expr {$gx + 11.0}] [expr {$gx + 14.6}]]
 foreach x $xinv {
     box ${x}um ${ystrip}um ${x}um ${ystrip}um
-    magic::gencell sg13g2::sg13_lv_nmos n$x w 1 l 0.13 nf 1 m 1 guard 1
+    magic::gencell sg13g2::sg13_lv_nmos n[lsearch $xinv $x] w 1 l 0.13 nf 1 m 1 guard 1
     set yp [expr {$ystrip + 3.5}]
     box ${x}um ${yp}um ${x}um ${yp}um
-    magic::gencell sg13g2::sg13_lv_pmos p$x w 2 l 0.13 nf 1 m 1 guard 1
+    magic::gencell sg13g2::sg13_lv_pmos p[lsearch $xinv $x] w 2 l 0.13 nf 1 m 1 guard 1
     rect m1 [expr {$x + 1.15}] [expr {$ystrip + 0.8}] [expr {$x + 1.45}] [expr {$ystrip + 1.3}]
     rect m1 [expr {$x + 1.15}] [expr {$yp + 0.8}] [expr {$x + 1.45}] [expr {$yp + 2.3}]
     rect m1 [expr {$x + 0.5}] [expr {$ystrip - 0.6}] [expr {$x + 1.1}] $ystrip
@@ -253,24 +251,71 @@ foreach x $xinv {
 lassign $xinv x1 x2
 set yp [expr {$ystrip + 3.5}]
 rect m1 [expr {$x1 - 0.08}] [expr {$yp + 3.1}] [expr {$x2 + 1.61}] [expr {$yp + 3.26}]
-rect m1 -0.3 [expr {$ystrip - 0.6}] [expr {$x2 + 1.61}] [expr {$ystrip - 0.3}]
+rect m1 [expr {$gx - 0.3}] [expr {$ystrip - 0.6}] [expr {$x2 + 1.61}] [expr {$ystrip - 0.3}]
 
 # thru: first inverter's drains, the second inverter's gate and two resistors
 rect m3 [expr {$x1 + 0.36}] [expr {$ystrip + 0.1}] [expr {$x1 + 0.61}] [expr {$ystrip + 10.8}]
 rect m3 [expr {$x1 + 0.36}] [expr {$ystrip + 0.1}] [expr {$x2 + 0.93}] [expr {$ystrip + 0.55}]
 rect via2 [expr {$x2 + 0.665}] [expr {$ystrip + 0.26}] [expr {$x2 + 0.865}] [expr {$ystrip + 0.46}]
-rect m3 0.6 [expr {$ystrip + 10.5}] [expr {$x1 + 0.61}] [expr {$ystrip + 10.8}]
+rect m3 [expr {$gx + 0.6}] [expr {$ystrip + 10.5}] [expr {$x1 + 0.61}] [expr {$ystrip + 10.8}]
 
 # swap: second inverter's drains and the other two resistors
 rect m3 [expr {$x2 + 0.36}] [expr {$ystrip + 0.95}] [expr {$x2 + 0.61}] [expr {$ystrip + 12.9}]
-rect m3 5.6 [expr {$ystrip + 12.6}] [expr {$x2 + 0.61}] [expr {$ystrip + 12.9}]
+rect m3 [expr {$gx + 5.6}] [expr {$ystrip + 12.5}] [expr {$x2 + 0.61}] [expr {$ystrip + 12.9}]
+
+# GATE FEEDS
+# Each block's gate enters on Metal2 at its own side of the ring. Three of them come round
+# to the resistor group's left side along tracks below it, the gate of Mab straight across.
+lassign $entry eaa eba ebb eab
+set track {21.8 20.4 21.1}
+set yt [lmap t $track {expr {$yin0 + $t - 17.97}}]
+set xr1 [expr {$xin1 - 2.75}]
+set xr2 [expr {$xin1 - 2.1}]
+set ytop2 [expr {$yin1 - 2.7}]
+lassign $eaa x y
+wire m2 $x $y $x [lindex $yt 1]
+wire m2 $x [lindex $yt 1] [xline 1] [lindex $yt 1]
+lassign $eba x y
+wire m2 $x $y $xr2 $y
+wire m2 $xr2 $y $xr2 [lindex $yt 2]
+wire m2 $xr2 [lindex $yt 2] [xline 2] [lindex $yt 2]
+lassign $ebb x y
+wire m2 $x $y $x $ytop2
+wire m2 $x $ytop2 $xr1 $ytop2
+wire m2 $xr1 $ytop2 $xr1 [lindex $yt 0]
+wire m2 $xr1 [lindex $yt 0] [xline 0] [lindex $yt 0]
+for {set line 0} {$line < 3} {incr line} {
+    set x [expr {[xline $line] - 0.15}]
+    drop $x [lindex $yt $line]
+    wire m1 $x [lindex $yt $line] $x [expr {$ystrip + $line + 0.85}]
+}
+lassign $eab x y
+set x3 [expr {[xline 3] - 0.15}]
+wire m2 $x $y $x3 $y
+drop $x3 $y
+wire m1 $x3 [expr {$ystrip + 3.65}] $x3 $y
+
+# GROUND
+# The blocks' ties join the drivers' ground along the bottom, the right side and the top.
+set yg0 [expr {$yin0 + 1.7}]
+set yg1 [expr {$yin1 - 1.65}]
+set xg [expr {$xin1 - 1.28}]
+lassign [turn 0 [expr {$xr + 0.4}] $ytop] xe y
+wire m1 $xe $y $xe $yg0 0.3
+lassign [turn 3 [expr {$xr + 0.4}] $ytop] x y
+wire m1 $x $y [expr {$x + 0.75}] $y 0.3
+wire m1 [expr {$x + 0.75}] $y [expr {$x + 0.75}] $yg0 0.3
+wire m1 [expr {$x + 0.75}] $yg0 $xe $yg0 0.4
+wire m1 $xg $yg0 $xg $yg1 0.4
+lassign [turn 1 [expr {$xr + 0.4}] $ytop] x y
+wire m1 $x $y [expr {$xg + 0.2}] $y 0.3
+wire m1 $xg $y $xg $yg1 0.4
+lassign [turn 2 [expr {$xr + 0.4}] $ytop] x y
+wire m1 $x $y $x $yg1 0.3
+wire m1 $x $yg1 $xg $yg1 0.4
+rect m1 [expr {$x2 + 1.61}] [expr {$ystrip - 0.6}] [expr {$xg + 0.2}] [expr {$ystrip - 0.3}]
 
 # PORTS
-set ym [expr {($ybot + $ytop) / 2.0}]
-pin a m6 $xao0 $ym [expr {$xao0 + 1.0}] [expr {$ym + 1.0}]
-pin b m6 [expr {$xbi0 + 1.0}] $ym [expr {$xbi0 + 2.0}] [expr {$ym + 1.0}]
-pin a2 m6 [expr {$xai1 - 2.0}] $ym [expr {$xai1 - 1.0}] [expr {$ym + 1.0}]
-pin b2 m6 [expr {$xbo1 - 1.0}] $ym $xbo1 [expr {$ym + 1.0}]
 pin cross m2 [expr {$x1 + 0.62}] [expr {$ystrip + 0.0}] [expr {$x1 + 0.91}] [expr {$ystrip + 0.515}]
 pin vdd m1 $x2 [expr {$yp + 3.1}] [expr {$x2 + 1.0}] [expr {$yp + 3.26}]
 pin vss m1 [expr {$x2 - 1.0}] [expr {$ystrip - 0.6}] $x2 [expr {$ystrip - 0.3}]

@@ -7,6 +7,7 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 WIDTH_PX = 900
+HEIGHT_PX = 700   # square and tall cells are drawn smaller, to keep the PNG small
 
 
 def main(source, target):
@@ -18,9 +19,13 @@ def main(source, target):
     view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
     box = view.cellview(0).cell.dbbox()
-    height = max(100, int(WIDTH_PX * box.height() / box.width()))
+    width = WIDTH_PX
+    height = max(100, int(width * box.height() / box.width()))
+    if height > HEIGHT_PX:
+        width = max(100, int(width * HEIGHT_PX / height))
+        height = HEIGHT_PX
     view.zoom_box(box)
-    view.save_image(target, WIDTH_PX, height)
+    view.save_image(target, width, height)
 
 
 if __name__ == "__main__":
