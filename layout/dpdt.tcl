@@ -51,27 +51,33 @@ proc pin {name layer x0 y0 x1 y1} {
 # 72 fingers in two pairs of rows. The sources leave the rows on Metal1 into combs that run
 # left to the source spine, the drains on Metal2 into a bus between the rows of a pair that
 # runs right to the drain spine, so that no metal of one terminal lies over the other.
-set nf 18
-set npair 2
-set band 3.0
+set nf 36
+set npair 1
+set band 6.0
+set split 4.0
 set xr [expr {0.4 + 0.51 * $nf}]
 set hm1 [expr {$band / 2.0}]
 set hm2 [expr {($band - 0.2) / 2.0}]
 set ws 4.0
 set gap 0.9
-set reach 10.0
+set reach 0.0
 set bus {m2 m3 m4 m5}
 set spine {m2 m3 m4 m5 m6}
 
 for {set p 0} {$p < $npair} {incr p} {
-    lappend ypair [expr {$p * (6.7 + $band)}]
+    lappend ypair [expr {$p * (6.18 + $split + $band)}]
 }
 set ybot [expr {-0.03 - $hm2}]
-set ytop [expr {[lindex $ypair end] + 3.7 + 3.17 + $hm2}]
+set ytop [expr {[lindex $ypair end] + 3.3 + $split + 3.05 + $hm2}]
 set xs0 [expr {-$gap - $ws}]
 set xs1 [expr {-$gap}]
 set xd0 [expr {$xr + $gap}]
 set xd1 [expr {$xr + $gap + $ws}]
+set xpoly [expr {0.47 + 0.51 * ($nf - 1)}]
+
+# TopMetal1 on the bus and combs keeps its spacing to the other terminal's spine
+set xt0 [expr {$xs1 + 1.7}]
+set xt1 [expr {$xd0 - 1.7}]
 
 cellname create dpdt_switch
 load dpdt_switch
@@ -79,35 +85,43 @@ cellname delete (UNNAMED)
 
 for {set p 0} {$p < $npair} {incr p} {
     set y [lindex $ypair $p]
-    set yd [expr {$y + 3.7}]
-    box 0 ${y}um 0 ${y}um
-    magic::gencell sg13g2::sg13_lv_nmos up$p w 2.585 l 0.13 nf $nf m 1 guard 0 conn_gates 1 \
-        viagate 0 viasrc 0 topc 1 botc 0
-    box 0 ${yd}um 0 ${yd}um
-    magic::gencell sg13g2::sg13_lv_nmos dn$p w 2.585 l 0.13 nf $nf m 1 guard 0 conn_gates 1 \
-        viagate 0 viasrc 0 topc 0 botc 1
-
-    # sources reach the combs on Metal1
-    for {set k 1} {$k < $nf} {incr k 2} {
-        set x [expr {0.15 + 0.51 * $k}]
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.05}] [expr {$x + 0.13}] [expr {$y + 0.3}]
-        rect m1 [expr {$x - 0.13}] [expr {$yd + 2.85}] [expr {$x + 0.13}] [expr {$yd + 3.12}]
+    set yd [expr {$y + 3.3 + $split}]
+    foreach row [list up$p dn$p] yr [list $y $yd] {
+        box 0 ${yr}um 0 ${yr}um
+        magic::gencell sg13g2::sg13_lv_nmos $row w 2.585 l 0.13 nf $nf m 1 guard 0 conn_gates 1 \
+            viagate 0 viasrc 0 viadrn 0 topc 0 botc 0
     }
 
-    # The generator's guard ring sits too close to the gates when they are contacted on one
-    # side only (pSD.j), so the rows have no ring and share this tie between the gate bars.
-    rect psd 0.0 [expr {$y + 3.27}] $xr [expr {$y + 3.57}]
-    rect psc 0.07 [expr {$y + 3.34}] [expr {$xr - 0.07}] [expr {$y + 3.5}]
-    rect m1 0.0 [expr {$y + 3.29}] [expr {$xr + 0.55}] [expr {$y + 3.55}]
+    # sources reach the combs and drains the bus, all on Metal1
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {0.15 + 0.51 * $k}]
+        if {$k % 2} {
+            rect m1 [expr {$x - 0.13}] [expr {$y - 0.05}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+            rect m1 [expr {$x - 0.13}] [expr {$yd + 2.6}] [expr {$x + 0.13}] [expr {$yd + 3.0}]
+        } else {
+            rect m1 [expr {$x - 0.15}] [expr {$y + 2.6}] [expr {$x + 0.15}] [expr {$y + 2.95}]
+            rect m1 [expr {$x - 0.15}] [expr {$yd + 0.0}] [expr {$x + 0.15}] [expr {$yd + 0.3}]
+        }
+    }
 
-    # drain bus between the gate bars, ending where the source stripes end
-    set b0 [expr {$y + 2.7}]
-    set b1 [expr {$yd + 0.44}]
+    # The gates are joined by poly strips beyond the drain ends instead of the generator's
+    # Metal1 bars, so that the drains reach their bus on Metal1 without a Via1 each.
+    foreach g0 [list [expr {$y + 2.9}] [expr {$yd - 0.3}]] {
+        rect poly -0.55 $g0 $xpoly [expr {$g0 + 0.35}]
+        rect pc -0.48 [expr {$g0 + 0.095}] -0.32 [expr {$g0 + 0.255}]
+    }
+
+    # drain bus between the poly strips
+    set b0 [expr {$y + 2.9}]
+    set b1 [expr {$yd + 0.05}]
+    rect m1 0.0 $b0 $xr $b1
+    vias via1 0.06 [expr {$b0 + 0.06}] [expr {$xr - 0.06}] [expr {$b1 - 0.06}]
     stack $bus 0.05 $b0 [expr {$xd0 + 0.5}] $b1 0.1 [expr {$xd0 - 0.3}]
+    stack {m5 m6} $xt0 $b0 [expr {$xd0 + 0.5}] $b1 [expr {$xt0 + 0.3}] [expr {$xd0 - 0.3}]
 
-    # gate bars join at the left end
-    rect m1 -0.55 [expr {$y + 2.91}] 0.3 [expr {$y + 3.07}]
-    rect m1 -0.55 [expr {$yd + 0.07}] 0.3 [expr {$yd + 0.23}]
+    # substrate tie under the ground line, clear of the rows
+    rect psd [expr {$xr + 0.2}] [expr {$y + 3.5}] [expr {$xr + 0.6}] [expr {$yd - 0.5}]
+    rect psc [expr {$xr + 0.32}] [expr {$y + 3.57}] [expr {$xr + 0.48}] [expr {$yd - 0.57}]
 }
 
 # SOURCE COMBS
@@ -115,22 +129,23 @@ set bands {}
 set y0 [lindex $ypair 0]
 lappend bands [list [expr {$y0 + 0.07 - $hm1}] [expr {$y0 + 0.07}] [expr {$y0 - 0.03 - $hm2}] [expr {$y0 - 0.03}]]
 for {set p 1} {$p < $npair} {incr p} {
-    set yd [expr {[lindex $ypair [expr {$p - 1}]] + 3.7}]
+    set yd [expr {[lindex $ypair [expr {$p - 1}]] + 3.3 + $split}]
     set yu [lindex $ypair $p]
-    lappend bands [list [expr {$yd + 3.07}] [expr {$yu + 0.07}] [expr {$yd + 3.17}] [expr {$yu - 0.03}]]
+    lappend bands [list [expr {$yd + 2.95}] [expr {$yu + 0.07}] [expr {$yd + 3.05}] [expr {$yu - 0.03}]]
 }
-set yd [expr {[lindex $ypair end] + 3.7}]
-lappend bands [list [expr {$yd + 3.07}] [expr {$yd + 3.07 + $hm1}] [expr {$yd + 3.17}] [expr {$yd + 3.17 + $hm2}]]
+set yd [expr {[lindex $ypair end] + 3.3 + $split}]
+lappend bands [list [expr {$yd + 2.95}] [expr {$yd + 2.95 + $hm1}] [expr {$yd + 3.05}] [expr {$yd + 3.05 + $hm2}]]
 foreach b $bands {
     lassign $b c0 c1 b0 b1
     rect m1 0.0 $c0 $xr $c1
     vias via1 0.06 [expr {max($c0, $b0) + 0.06}] [expr {$xr - 0.06}] [expr {min($c1, $b1) - 0.06}]
     stack $bus [expr {$xs1 - 0.5}] $b0 $xr $b1 [expr {$xs1 + 0.3}] [expr {$xr - 0.06}]
+    stack {m5 m6} [expr {$xs1 - 0.5}] $b0 $xt1 $b1 [expr {$xs1 + 0.3}] [expr {$xt1 - 0.3}]
 }
 
 # gate and ground lines, both leaving at the top
-rect m1 -0.55 [expr {$y0 + 2.91}] -0.25 $ytop
-rect m1 [expr {$xr + 0.25}] [expr {$y0 + 3.29}] [expr {$xr + 0.55}] $ytop
+rect m1 -0.55 [expr {$y0 + 2.95}] -0.25 $ytop
+rect m1 [expr {$xr + 0.25}] [expr {$y0 + 3.5}] [expr {$xr + 0.55}] $ytop
 
 # SPINES
 # The drain spine runs on past the top to meet the next block, which leaves room inside the ring.
@@ -205,8 +220,8 @@ proc drop {x y} {
 }
 
 # the gate resistors and drivers as one group, centred
-set gx [expr {$cx - 6.655}]
-set ystrip [expr {$cy - 7.03}]
+set gx [expr {$xin0 + 4.4}]
+set ystrip [expr {$yin0 + 4.9}]
 proc xline {line} {
     global gx
     return [expr {$gx - 0.8 - 0.6 * $line}]
@@ -267,8 +282,7 @@ rect m3 [expr {$gx + 5.6}] [expr {$ystrip + 12.5}] [expr {$x2 + 0.61}] [expr {$y
 # Each block's gate enters on Metal2 at its own side of the ring. Three of them come round
 # to the resistor group's left side along tracks below it, the gate of Mab straight across.
 lassign $entry eaa eba ebb eab
-set track {21.8 20.4 21.1}
-set yt [lmap t $track {expr {$yin0 + $t - 17.97}}]
+set yt [lmap t {3.83 2.43 3.13} {expr {$yin0 + $t}}]
 set xr1 [expr {$xin1 - 2.75}]
 set xr2 [expr {$xin1 - 2.1}]
 set ytop2 [expr {$yin1 - 2.7}]
