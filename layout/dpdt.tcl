@@ -26,10 +26,11 @@ proc cut {lower} {
 }
 
 # metal on every layer of a stack, with vias between them over vx0 to vx1
-proc stack {layers x0 y0 x1 y1 {vx0 {}} {vx1 {}}} {
+proc stack {layers x0 y0 x1 y1 {vx0 {}} {vx1 {}} {vy1 {}}} {
     foreach layer $layers {rect $layer $x0 $y0 $x1 $y1}
     if {$vx0 ne {}} {set x0 [expr {$vx0 - 0.06}]}
     if {$vx1 ne {}} {set x1 [expr {$vx1 + 0.06}]}
+    if {$vy1 ne {}} {set y1 [expr {$vy1 + 0.06}]}
     for {set i 0} {$i < [llength $layers] - 1} {incr i} {
         set via [cut [lindex $layers $i]]
         if {$via eq "via5"} {
@@ -48,116 +49,96 @@ proc pin {name layer x0 y0 x1 y1} {
 
 # SWITCH BLOCK
 # One cell, placed four times around a ring: a, Maa, a2, Mba, b, Mbb, b2, Mab. Each switch is
-# 72 fingers in two pairs of rows. The sources leave the rows on Metal1 into combs that run
-# left to the source spine, the drains on Metal2 into a bus between the rows of a pair that
-# runs right to the drain spine, so that no metal of one terminal lies over the other.
+# two rows of 36 fingers. The sources leave the rows on Metal1 into combs above and below that
+# run left to the source spine, the drains on Metal1 into a bus between the rows that runs
+# right to the drain spine, so that no metal of one terminal lies over the other.
 set nf 36
-set npair 1
-set band 6.0
+set comb 2.9
 set split 4.0
 set xr [expr {0.4 + 0.51 * $nf}]
-set hm1 [expr {$band / 2.0}]
-set hm2 [expr {($band - 0.2) / 2.0}]
-set ws 4.0
+set ws 7.0
 set gap 0.9
-set reach 0.0
-set bus {m2 m3 m4 m5}
+set collector {m2 m3 m4 m5}
 set spine {m2 m3 m4 m5 m6}
 
-for {set p 0} {$p < $npair} {incr p} {
-    lappend ypair [expr {$p * (6.18 + $split + $band)}]
-}
-set ybot [expr {-0.03 - $hm2}]
-set ytop [expr {[lindex $ypair end] + 3.3 + $split + 3.05 + $hm2}]
+set yd [expr {3.3 + $split}]
+set ybot [expr {-0.03 - $comb}]
+set ytop [expr {$yd + 3.05 + $comb}]
 set xs0 [expr {-$gap - $ws}]
 set xs1 [expr {-$gap}]
 set xd0 [expr {$xr + $gap}]
 set xd1 [expr {$xr + $gap + $ws}]
 set xpoly [expr {0.47 + 0.51 * ($nf - 1)}]
 
-# TopMetal1 on the bus and combs keeps its spacing to the other terminal's spine
-set xt0 [expr {$xs1 + 1.7}]
-set xt1 [expr {$xd0 - 1.7}]
+# Contacts cover 90% of each stripe, which still gives seven per stripe but shortens the
+# Metal1 that faces the other terminal. m1lo and m1hi are where the generator's Metal1 ends.
+set cover 90
+set m1lo [expr {1.525 - 0.01225 * $cover}]
+set m1hi [expr {1.425 + 0.01225 * $cover}]
 
 cellname create dpdt_switch
 load dpdt_switch
 cellname delete (UNNAMED)
 
-for {set p 0} {$p < $npair} {incr p} {
-    set y [lindex $ypair $p]
-    set yd [expr {$y + 3.3 + $split}]
-    foreach row [list up$p dn$p] yr [list $y $yd] {
-        box 0 ${yr}um 0 ${yr}um
-        magic::gencell sg13g2::sg13_lv_nmos $row w 2.585 l 0.13 nf $nf m 1 guard 0 conn_gates 1 \
-            viagate 0 viasrc 0 viadrn 0 topc 0 botc 0
-    }
-
-    # sources reach the combs and drains the bus, all on Metal1
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {0.15 + 0.51 * $k}]
-        if {$k % 2} {
-            rect m1 [expr {$x - 0.13}] [expr {$y - 0.05}] [expr {$x + 0.13}] [expr {$y + 0.3}]
-            rect m1 [expr {$x - 0.13}] [expr {$yd + 2.6}] [expr {$x + 0.13}] [expr {$yd + 3.0}]
-        } else {
-            rect m1 [expr {$x - 0.15}] [expr {$y + 2.6}] [expr {$x + 0.15}] [expr {$y + 2.95}]
-            rect m1 [expr {$x - 0.15}] [expr {$yd + 0.0}] [expr {$x + 0.15}] [expr {$yd + 0.3}]
-        }
-    }
-
-    # The gates are joined by poly strips beyond the drain ends instead of the generator's
-    # Metal1 bars, so that the drains reach their bus on Metal1 without a Via1 each.
-    foreach g0 [list [expr {$y + 2.9}] [expr {$yd - 0.3}]] {
-        rect poly -0.55 $g0 $xpoly [expr {$g0 + 0.35}]
-        rect pc -0.48 [expr {$g0 + 0.095}] -0.32 [expr {$g0 + 0.255}]
-    }
-
-    # drain bus between the poly strips
-    set b0 [expr {$y + 2.9}]
-    set b1 [expr {$yd + 0.05}]
-    rect m1 0.0 $b0 $xr $b1
-    vias via1 0.06 [expr {$b0 + 0.06}] [expr {$xr - 0.06}] [expr {$b1 - 0.06}]
-    stack $bus 0.05 $b0 [expr {$xd0 + 0.5}] $b1 0.1 [expr {$xd0 - 0.3}]
-    stack {m5 m6} $xt0 $b0 [expr {$xd0 + 0.5}] $b1 [expr {$xt0 + 0.3}] [expr {$xd0 - 0.3}]
-
-    # substrate tie under the ground line, clear of the rows
-    rect psd [expr {$xr + 0.2}] [expr {$y + 3.5}] [expr {$xr + 0.6}] [expr {$yd - 0.5}]
-    rect psc [expr {$xr + 0.32}] [expr {$y + 3.57}] [expr {$xr + 0.48}] [expr {$yd - 0.57}]
+foreach row {up dn} y [list 0 $yd] {
+    box 0 ${y}um 0 ${y}um
+    magic::gencell sg13g2::sg13_lv_nmos $row w 2.585 l 0.13 nf $nf m 1 guard 0 conn_gates 1 \
+        diffcov $cover viagate 0 viasrc 0 viadrn 0 topc 0 botc 0
 }
+
+# sources reach the combs and drains the bus, all on Metal1
+for {set k 0} {$k <= $nf} {incr k} {
+    set x [expr {0.15 + 0.51 * $k}]
+    if {$k % 2} {
+        rect m1 [expr {$x - 0.13}] -0.05 [expr {$x + 0.13}] $m1lo
+        rect m1 [expr {$x - 0.13}] [expr {$yd + $m1hi}] [expr {$x + 0.13}] [expr {$yd + 3.0}]
+    } else {
+        rect m1 [expr {$x - 0.15}] $m1hi [expr {$x + 0.15}] 2.95
+        rect m1 [expr {$x - 0.15}] $yd [expr {$x + 0.15}] [expr {$yd + $m1lo}]
+    }
+}
+
+# The gates are joined by poly strips beyond the drain ends instead of the generator's
+# Metal1 bars, so that the drains reach their bus on Metal1 without a Via1 each.
+foreach g0 [list 2.9 [expr {$yd - 0.3}]] {
+    rect poly -0.55 $g0 $xpoly [expr {$g0 + 0.35}]
+    rect pc -0.48 [expr {$g0 + 0.095}] -0.32 [expr {$g0 + 0.255}]
+}
+
+# DRAIN BUS
+set b0 2.9
+set b1 [expr {$yd + 0.05}]
+rect m1 0.0 $b0 $xr $b1
+vias via1 0.06 [expr {$b0 + 0.06}] [expr {$xr - 0.06}] [expr {$b1 - 0.06}]
+stack $collector 0.05 $b0 [expr {$xd0 + 0.5}] $b1 0.1 [expr {$xd0 - 0.3}]
+
+# substrate tie under the ground line, clear of the rows
+rect psd [expr {$xr + 0.2}] 3.5 [expr {$xr + 0.6}] [expr {$yd - 0.5}]
+rect psc [expr {$xr + 0.32}] 3.57 [expr {$xr + 0.48}] [expr {$yd - 0.57}]
 
 # SOURCE COMBS
-set bands {}
-set y0 [lindex $ypair 0]
-lappend bands [list [expr {$y0 + 0.07 - $hm1}] [expr {$y0 + 0.07}] [expr {$y0 - 0.03 - $hm2}] [expr {$y0 - 0.03}]]
-for {set p 1} {$p < $npair} {incr p} {
-    set yd [expr {[lindex $ypair [expr {$p - 1}]] + 3.3 + $split}]
-    set yu [lindex $ypair $p]
-    lappend bands [list [expr {$yd + 2.95}] [expr {$yu + 0.07}] [expr {$yd + 3.05}] [expr {$yu - 0.03}]]
-}
-set yd [expr {[lindex $ypair end] + 3.3 + $split}]
-lappend bands [list [expr {$yd + 2.95}] [expr {$yd + 2.95 + $hm1}] [expr {$yd + 3.05}] [expr {$yd + 3.05 + $hm2}]]
-foreach b $bands {
-    lassign $b c0 c1 b0 b1
+foreach {c0 c1 b0 b1} [list $ybot 0.07 $ybot -0.03 [expr {$yd + 2.95}] $ytop [expr {$yd + 3.05}] $ytop] {
     rect m1 0.0 $c0 $xr $c1
-    vias via1 0.06 [expr {max($c0, $b0) + 0.06}] [expr {$xr - 0.06}] [expr {min($c1, $b1) - 0.06}]
-    stack $bus [expr {$xs1 - 0.5}] $b0 $xr $b1 [expr {$xs1 + 0.3}] [expr {$xr - 0.06}]
-    stack {m5 m6} [expr {$xs1 - 0.5}] $b0 $xt1 $b1 [expr {$xs1 + 0.3}] [expr {$xt1 - 0.3}]
+    vias via1 0.06 [expr {$b0 + 0.06}] [expr {$xr - 0.06}] [expr {$b1 - 0.06}]
+    stack $collector [expr {$xs1 - 0.5}] $b0 $xr $b1 [expr {$xs1 + 0.3}] [expr {$xr - 0.06}]
 }
 
 # gate and ground lines, both leaving at the top
-rect m1 -0.55 [expr {$y0 + 2.95}] -0.25 $ytop
-rect m1 [expr {$xr + 0.25}] [expr {$y0 + 3.5}] [expr {$xr + 0.55}] $ytop
+rect m1 -0.55 2.95 -0.25 $ytop
+rect m1 [expr {$xr + 0.25}] 3.5 [expr {$xr + 0.55}] $ytop
 
 # SPINES
-# The drain spine runs on past the top to meet the next block, which leaves room inside the ring.
-stack $spine $xs0 $ybot $xs1 $ytop
-stack $spine $xd0 $ybot $xd1 [expr {$ytop + $reach}]
+# Cuts stay back from the ends where the next block's spine abuts, so that the two cells'
+# cuts keep their spacing.
+stack $spine $xs0 $ybot $xs1 $ytop [expr {$xs0 + 0.3}]
+stack $spine $xd0 $ybot $xd1 $ytop {} {} [expr {$ytop - 0.3}]
 
 save dpdt_switch
 
 # RING
 # Block k is turned by k quarter turns anticlockwise about the centre of the ring.
 set tx [expr {$xd0 + $ytop}]
-set ty [expr {$ytop + $reach - $xs0}]
+set ty [expr {$ytop - $xs0}]
 set cx [expr {($tx - $ty) / 2.0}]
 set cy [expr {($tx + $ty) / 2.0}]
 
@@ -188,11 +169,10 @@ for {set k 0} {$k < 4} {incr k} {
     getcell dpdt_switch [lindex {0 270 180 90} $k] child 0 0 parent ${x}um ${y}um
 
     # Corner plates are metal only, since cuts over the spines' own would merge into odd shapes.
-    set yc [expr {$ytop + $reach}]
     foreach layer $spine {
-        turned $k $layer $xd0 [expr {$yc - 1.5}] $xd1 [expr {$yc + 1.5}]
+        turned $k $layer $xd0 [expr {$ytop - 1.5}] $xd1 [expr {$ytop + 1.5}]
     }
-    lassign [turn $k [expr {$xd0 + $ws / 2}] $yc] x y
+    lassign [turn $k [expr {$xd0 + $ws / 2}] $ytop] x y
     pin [lindex $corner $k] m6 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
 
     # gate line onto Metal2 just inside the ring
@@ -203,10 +183,10 @@ for {set k 0} {$k < 4} {incr k} {
 }
 
 # INSIDE THE RING
-set xin0 [expr {$cx - ($xd0 - $xs0 + $reach) / 2.0}]
-set xin1 [expr {$cx + ($xd0 - $xs0 + $reach) / 2.0}]
-set yin0 [expr {$cy - ($xd0 - $xs0 + $reach) / 2.0}]
-set yin1 [expr {$cy + ($xd0 - $xs0 + $reach) / 2.0}]
+set xin0 [expr {$cx - ($xd0 - $xs0) / 2.0}]
+set xin1 [expr {$cx + ($xd0 - $xs0) / 2.0}]
+set yin0 [expr {$cy - ($xd0 - $xs0) / 2.0}]
+set yin1 [expr {$cy + ($xd0 - $xs0) / 2.0}]
 
 proc wire {layer x0 y0 x1 y1 {width 0.3}} {
     set h [expr {$width / 2.0}]
@@ -219,7 +199,7 @@ proc drop {x y} {
     wire m2 $x [expr {$y - 0.05}] $x [expr {$y + 0.05}]
 }
 
-# the gate resistors and drivers as one group, centred
+# the gate resistors and drivers as one group, towards the lower left
 set gx [expr {$xin0 + 4.4}]
 set ystrip [expr {$yin0 + 4.9}]
 proc xline {line} {
@@ -283,21 +263,21 @@ rect m3 [expr {$gx + 5.6}] [expr {$ystrip + 12.5}] [expr {$x2 + 0.61}] [expr {$y
 # to the resistor group's left side along tracks below it, the gate of Mab straight across.
 lassign $entry eaa eba ebb eab
 set yt [lmap t {3.83 2.43 3.13} {expr {$yin0 + $t}}]
-set xr1 [expr {$xin1 - 2.75}]
-set xr2 [expr {$xin1 - 2.1}]
-set ytop2 [expr {$yin1 - 2.7}]
+set xbb [expr {$xin1 - 2.75}]
+set xba [expr {$xin1 - 2.1}]
+set ybend [expr {$yin1 - 2.7}]
 lassign $eaa x y
 wire m2 $x $y $x [lindex $yt 1]
 wire m2 $x [lindex $yt 1] [xline 1] [lindex $yt 1]
 lassign $eba x y
-wire m2 $x $y $xr2 $y
-wire m2 $xr2 $y $xr2 [lindex $yt 2]
-wire m2 $xr2 [lindex $yt 2] [xline 2] [lindex $yt 2]
+wire m2 $x $y $xba $y
+wire m2 $xba $y $xba [lindex $yt 2]
+wire m2 $xba [lindex $yt 2] [xline 2] [lindex $yt 2]
 lassign $ebb x y
-wire m2 $x $y $x $ytop2
-wire m2 $x $ytop2 $xr1 $ytop2
-wire m2 $xr1 $ytop2 $xr1 [lindex $yt 0]
-wire m2 $xr1 [lindex $yt 0] [xline 0] [lindex $yt 0]
+wire m2 $x $y $x $ybend
+wire m2 $x $ybend $xbb $ybend
+wire m2 $xbb $ybend $xbb [lindex $yt 0]
+wire m2 $xbb [lindex $yt 0] [xline 0] [lindex $yt 0]
 for {set line 0} {$line < 3} {incr line} {
     set x [expr {[xline $line] - 0.15}]
     drop $x [lindex $yt $line]
