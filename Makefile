@@ -1,6 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/borlag.toml
-CONFIGS := signoff/spdt.toml signoff/borlag.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
 .PHONY: all sim test pytest signoff review clean

@@ -1,4 +1,4 @@
-LAYOUT_CELLS := spdt
+LAYOUT_CELLS := dpdt spdt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_WORK := build/layout
 

@@ -4,7 +4,7 @@
 * Capacitance of a conducting switch cell's node, from the extracted cells in the line at tt.
 * Every inductor that meets a switch node is sized from it.
 .param cspdt=528f
-.param cdpdt=300f
+.param cdpdt=410f
 
 * PORTS
 XCpin rf_in vss cap_cmim w=6.402u l=6.402u   ; 62.5 fF, half a section at the line's end

@@ -76,6 +76,31 @@ run that showed it is named with each one.
   gave 11.89 dB of return loss at ss_hot, so it is coupling between RF nets rather than the
   node's size that the line cannot absorb.
 
+### DPDT with interleaved rows and side spines
+- Failed: the first drawn DPDT, 24 rows of 12 fingers with the four switches interleaved over
+  the height and stacked spines side by side, read 676 fF at its through node at tt against
+  268 fF for the bare devices (`signoff sim signoff/dpdt.toml ron --corner tt`). In the line the
+  return loss fell to 6 dB, and with the inductors resized for that node the reference loss rose
+  to 6.1 dB, the amplitude error to 3.7 dB and one step went backwards (sparams, tt).
+- Cause: most of the wiring was coupling between different RF nets (a to b 74.5 fF, a2 to b
+  80 fF, a to b2 64 fF), which the line sees as paths between its rails.
+- Fix: the four switches are one drawn block placed four times in a ring, a, Maa, a2, Mba, b,
+  Mbb, b2, Mab, with each RF net a corner plate between two switches, so no RF net runs beside
+  another except across its own switch. The node came to 414 fF at tt (410 fF in the line's
+  capacitance-only extraction), and the line's inductors at the DPDTs are sized from it (cdpdt).
+
+### DPDT Ron at ff_cold
+- Failed: the drawn Ron of the through switch is 12.24% over the schematic's at ff_cold, against
+  the 10% row, while tt, ss_hot, ss_cold and ff_hot are met (`signoff run signoff/dpdt.toml`).
+  The first ring, with 18-finger rows in two pairs and 1.44 um buses, read 13.2% at tt, and the
+  interleaved cell 11.87% at ff_cold.
+- Cause: the wiring adds about 0.34 ohm at every corner, half of it in contacts and vias (Magic
+  gives 17 ohm per diffusion contact and 9 ohm per via cut), which is 12% of the 2.79 ohm device
+  at ff_cold. Around this layout, every 0.01 ohm less costs 3 to 6 fF at the node, and a lower
+  contact coverage trades the other way (70%: 403 fF and +11.3% at tt).
+- Fix: none that holds both. The cell keeps 90% contact coverage and one 36-finger pair per
+  switch with the drain bus between the rows, and the row stays pending at ff_cold.
+
 ### One device per finger in the line
 - Failed: with Magic's extraction of the SPDT, one device for each of its 246 fingers, the
   sparams bench at tt ran 73 s against 8 s on the schematic, and a startup run took 12% longer.
