@@ -8,7 +8,7 @@ PYTHON ?= python3
 all: cosim logic-power layout pex
 
 # S-parameters of all 16 states at tt, with the plot
-sim:
+sim: layout pex
 	$(SIGNOFF) sim $(CONFIG) sparams --corner tt
 	$(PYTHON) -m borlag.plot build/signoff/borlag.sim.sparams/spec/sparams/tt doc/img/sparams_tt.png
 

@@ -30,7 +30,7 @@ def plot_sparams(folder, target):
     match_axis.set_xlabel("frequency (GHz)")
     for axis in (delay_axis, loss_axis, match_axis):
         axis.grid(True, linewidth=0.3)
-    figure.suptitle(f"All 16 states, schematic ({Path(folder).name})")
+    figure.suptitle(f"All 16 states, extracted DPDT and SPDT ({Path(folder).name})")
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=90)

@@ -7,8 +7,9 @@ finding below gives the failing case, its severity, the fix taken into the desig
 run that covers it. Findings 1 to 8 come from the first review of the plan and findings 9 to 12 from
 the second. Findings 13 to 17 come from the review of the plan's changes after the first circuit,
 and findings 18 to 25 from the review "Design review: line, switch cells and first comparator".
-Every figure quoted here is from the schematic and names its command in doc/design_notes.md or in
-the covering row. Where a covering row is still missed, its figure stands in signoff/pending.
+Findings 26 and 27 come from the first extractions of the drawn switch cells in the line, and
+their figures are from the extracted cells. Every other figure quoted here is from the schematic.
+Each names its command in doc/design_notes.md or in the covering row. Where a covering row is still missed, its figure stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -234,3 +235,23 @@ the covering row. Where a covering row is still missed, its figure stands in sig
      - bench fault
      - The decks exist and the README opens the project.
      - every row that names those benches
+   * - 26
+     - The drawn cells have no room for a top-up MIM. In the line's capacitance-only extraction
+       at tt the SPDT node reads 528 fF and the DPDT node 410 fF, against the 300 fF that the
+       inductors were sized for.
+     - fails a row
+     - The inductors at each switch node are sized from the node's extracted value by
+       L = Z0^2 (Ca + Cb) / 2. With every node raised to 500 fF of plain shunt capacitance and
+       the inductors resized, the return loss at ss_hot was still 11.89 dB.
+     - sparams rows ``input_return_loss``, ``output_return_loss`` and ``ref_insertion_loss`` at
+       every corner with both cells extracted
+   * - 27
+     - The first drawn DPDT interleaved its four switches and ran stacked spines side by side,
+       which coupled a to b by 74.5 fF, a2 to b by 80 fF and a to b2 by 64 fF. In the line the
+       return loss fell to 6 dB, and with resized inductors one step went backwards.
+     - fails a row
+     - The four switches are one block placed four times in a ring, with each RF net a corner
+       plate between two switches. The largest coupling between RF nets left is 33.2 fF, across
+       an off switch.
+     - sparams rows ``monotonic`` and the return-loss rows with the extracted DPDT, and
+       ``signoff run signoff/dpdt.toml``

@@ -25,57 +25,113 @@ rf_in -- L -- SPDT ==A: 12.5 ps== DPDT1 ==A: 25 ps== DPDT2 ==A: 50 ps== DPDT3 ==
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the command that made
-it. Rows not met, and parts not built yet, are listed in `signoff/pending`.
+Every figure below is simulated with the drawn DPDT and SPDT extracted in every instance of the
+line (see Drawn core), and the other blocks as schematics. Rows not met, and parts not built yet,
+are listed in `signoff/pending`.
 
-Figures at the typical corner (tt, 1.20 V, 27 C) come from `signoff sim signoff/borlag.toml BENCH
---corner tt`, and the loop and comparator benches were run the same way at the other four corners.
-The worst corner of the sparams, p1db and static rows comes from a whole `signoff run
-signoff/borlag.toml` on a clean clone, which gave the same figures for every other row. Every
-corner of every row is judged by that command in CI.
+The figures come from a whole `signoff run signoff/borlag.toml` on a clean clone (`bash .ci/run`),
+which judges every corner of every row. A single bench at one corner is `signoff sim
+signoff/borlag.toml BENCH --corner CORNER`.
 
 | Row | Limit | tt | Other corners | Bench |
 |---|---|---|---|---|
-| Relative delay of state 15 at 3 GHz | 165 to 205 ps | 187.75 ps | 178.56 to 195.90 ps | sparams |
+| Relative delay of state 15 at 3 GHz | 165 to 205 ps | 189.13 ps | 180.52 to 197.70 ps | sparams |
 | Non-monotonic steps at 3 GHz | 0 | 0 | 0 | sparams |
-| Reference-state insertion loss, 0.5 to 6 GHz | 6.5 dB max | 2.94 dB | 3.75 dB at ss_hot | sparams |
-| Input and output return loss, all states | 10 dB min | 13.26 and 13.33 dB | 12.04 and 12.02 dB at ss_hot | sparams |
-| RMS amplitude error across states (stretch) | 1.2 dB max | 0.79 dB | 0.84 dB at ss_cold | sparams |
-| Input P1dB at 2.4 GHz, reference and state 15 | -3 dBm min | 9.71 and 10.01 dBm | 6.24 and 6.31 dBm at ff_hot | p1db |
-| Bit delay from the loop against group delay | 2 ps max | 1.17 ps | 9.85 ps at ss_hot, 4.92 ps at ss_cold (missed) | loop |
+| Reference-state insertion loss, 0.5 to 6 GHz | 6.5 dB max | 4.10 dB | 4.86 dB at ss_hot | sparams |
+| Input and output return loss, all states | 10 dB min | 13.05 and 13.15 dB | 11.88 and 11.87 dB at ss_hot | sparams |
+| RMS amplitude error across states (stretch) | 1.2 dB max | 0.82 dB | 0.87 dB at ss_cold | sparams |
+| Input P1dB at 2.4 GHz, reference and state 15 | -3 dBm min | 9.84 and 9.71 dBm | 6.67 and 6.06 dBm at ff_hot | p1db |
+| Bit delay from the loop against group delay | 2 ps max | 0.69 ps | 9.07 ps at ss_hot, 4.49 ps at ss_cold (missed) | loop |
 | States that oscillate and divide by exactly 8 | 5 | 5 | 5 | loop |
-| Start-up to a settled oscillation | 20 ns max | 8.8 ns | 12.4 ns at ss_cold | loop |
+| Start-up to a settled oscillation | 20 ns max | 8.6 ns | 12.0 ns at ss_cold | loop |
 | Loop start-up with mismatch, 10 samples | 2 states | 2 in every sample | 2 in every sample | startup |
 | Calibration states completed by the whole circuit | 5 | 5 | tt only | whole |
-| Calibration current, macro plus logic estimate | 12 mA max | 8.33 mA | tt only | whole |
-| Comparator delay change over 3 dB of input | 0.7 ps max | 4.26 ps (missed) | 16.7 ps at ss_hot | comparator |
-| Comparator delay change between loop frequencies | 0.5 ps max | 0.18 ps | 3.02 ps at ss_hot (missed) | comparator |
-| Static current at 125 C (stretch) | 5 uA max | 1.79 uA | 7.17 uA at ff_hot (missed) | static |
+| Calibration current, macro plus logic estimate | 12 mA max | 8.31 mA | tt only | whole |
+| Comparator delay change over 3 dB of input | 0.7 ps max | 4.28 ps (missed) | 16.7 ps at ss_hot | comparator |
+| Comparator delay change between loop frequencies | 0.5 ps max | 0.18 ps | 3.04 ps at ss_hot (missed) | comparator |
+| Static current at 125 C (stretch) | 5 uA max | 1.81 uA | 7.17 uA at ff (missed) | static |
 
 The calibration current adds an estimate of the sequencer's current (1.53 mA, from a Yosys
 netlist on the kit's cells and an OpenSTA power report, `make logic-power`) to the simulated
-macro current (6.80 mA). The loop runs at 1.29 GHz in the reference state and 1.02 GHz in the
-bit-3 state at tt, slower than planned, because the comparator's delay is about 320 ps at tt and
-446 ps at ss_hot. Other figures of the sparams bench at tt: RMS delay error against 12.5 ps steps
-0.28 ps, and worst departure of any state from its 3 GHz delay over 0.5 to 6 GHz 6.99 ps. The loop
-and start-up figures come from 70 ns and 20 ns runs of the present comparator, and the static
-figure at ff_hot from `signoff sim signoff/borlag.toml static --corner ff_hot`.
+macro current (6.78 mA). The loop runs at 1.20 GHz in the reference state and 0.96 GHz in the
+bit-3 state at tt, slower than planned, because the comparator's delay is about 324 ps at tt and
+449 ps at ss_hot, and the drawn switch nodes add to the line's delay. The comparator bench still
+drives the comparator at the schematic line's loop periods at tt (982 and 775 ps). Other figures
+of the sparams bench at tt: RMS delay error against 12.5 ps steps 1.36 ps, and worst departure of
+any state from its 3 GHz delay over 0.5 to 6 GHz 12.65 ps. The loop and start-up figures come
+from 70 ns and 20 ns runs of the present comparator. The clean-clone CI run took 48.8 minutes on
+eight cores, against the 30 minutes aimed at.
 
 The startup bench also opens the loop in each sample's run and feeds a 30 mV, 8 ns triangle to
 the comparator, whose offset is the mean first-pair gate differential at its output's up and down
 trips. The table gives the offsets and the time from the cal edge to the first full-swing edge
-over ten samples at each corner (`signoff sim signoff/borlag.toml startup --corner CORNER
---samples 10`).
+over the ten samples at each corner of the same run.
 
 | Corner | Offset | Negative and positive samples | First edge, reference | First edge, bit 3 | Samples that start both states |
 |---|---|---|---|---|---|
-| tt | -2.20 to 7.10 mV | 2 and 8 | 1.29 to 1.39 ns | 1.29 to 1.39 ns | 10 |
-| ss_hot | -2.01 to 9.48 mV | 1 and 9 | 1.75 to 1.91 ns | 1.75 to 1.91 ns | 10 |
-| ss_cold | -1.59 to 7.35 mV | 2 and 8 | 1.94 to 2.10 ns | 1.94 to 2.10 ns | 10 |
-| ff_cold | -2.07 to 6.47 mV | 3 and 7 | 0.97 to 1.03 ns | 0.97 to 1.03 ns | 10 |
-| ff_hot | -2.57 to 6.28 mV | 3 and 7 | 0.96 to 1.05 ns | 0.96 to 1.05 ns | 10 |
+| tt | -4.82 to 8.45 mV | 3 and 7 | 1.33 to 1.49 ns | 1.33 to 1.49 ns | 10 |
+| ss_hot | -4.88 to 10.02 mV | 3 and 7 | 1.82 to 2.15 ns | 1.82 to 2.15 ns | 10 |
+| ss_cold | -11.91 to 5.24 mV | 9 and 1 | 2.04 to 2.27 ns | 2.04 to 2.27 ns | 10 |
+| ff_cold | -4.75 to 8.16 mV | 3 and 7 | 0.98 to 1.07 ns | 0.98 to 1.07 ns | 10 |
+| ff_hot | -4.97 to 7.81 mV | 3 and 7 | 0.97 to 1.11 ns | 0.97 to 1.11 ns | 10 |
 
 ![S-parameters of all 16 states at tt](doc/img/sparams_tt.png)
+
+## Drawn core
+
+The DPDT and the SPDT are drawn with their drivers, each by one Magic Tcl script on the kit's
+device generators (`layout/dpdt.tcl`, `layout/spdt.tcl`, built by `make layout`). Each has its own
+configuration of kind analog (`signoff/dpdt.toml`, `signoff/spdt.toml`) with DRC, LVS and one row:
+the on-resistance of a series switch through its drawn wiring, from an RC extraction, within 10%
+of the schematic's at every corner.
+
+- The DPDT is one switch block (two rows of 36 fingers, drain bus between the rows, source combs
+  outside) placed four times in a ring, a, Maa, a2, Mba, b, Mbb, b2, Mab. Each RF net is a corner
+  plate between two switches, so through and cross paths see the same wiring and no RF net runs
+  beside another. The gate resistors and drivers sit inside the ring. It is 59.9 by 59.9 um.
+- The SPDT has four rows of 18 fingers in each arm, mirrored about the common node, with the
+  buses in the gaps between rows, two contact columns, the arm shunts and their rppd
+  terminations at the arm ends and the drivers along the top. It is 53.2 by 109.7 um.
+
+Neither cell has room for a top-up MIM, since the wiring alone takes each node past the 300 fF
+that the schematic was designed to. The line's inductors at each switch node are therefore sized
+from the node's extracted capacitance at tt, by L = Z0^2 (Ca + Cb) / 2 (`cspdt` and `cdpdt` in
+`spice/ttd_line.spice`). The line simulates both cells from Magic's capacitance-only extraction,
+with the fingers of each device merged into one instance (`make pex`), in every instance.
+
+Figures from `signoff run signoff/dpdt.toml` and `signoff run signoff/spdt.toml` (series Ron and
+the node capacitance at 3 GHz, RC extraction against the schematic):
+
+| Cell | Corner | Ron drawn | Ron schematic | Change | Node drawn | Node schematic |
+|---|---|---|---|---|---|---|
+| DPDT | tt | 3.827 ohm | 3.488 ohm | +9.73% | 413.8 fF | 268.2 fF |
+| DPDT | ss_hot | 5.577 ohm | 5.242 ohm | +6.38% | 438.0 fF | 291.5 fF |
+| DPDT | ss_cold | 4.437 ohm | 4.100 ohm | +8.23% | 418.7 fF | 271.9 fF |
+| DPDT | ff_cold | 3.132 ohm | 2.790 ohm | +12.24% (missed) | 398.4 fF | 254.0 fF |
+| DPDT | ff_hot | 4.183 ohm | 3.844 ohm | +8.81% | 414.2 fF | 269.8 fF |
+| SPDT | tt | 3.719 ohm | 3.488 ohm | +6.65% | 517.2 fF | 239.1 fF |
+| SPDT | ss_hot | 5.469 ohm | 5.242 ohm | +4.33% | 551.7 fF | 260.5 fF |
+| SPDT | ss_cold | 4.330 ohm | 4.100 ohm | +5.61% | 523.4 fF | 242.5 fF |
+| SPDT | ff_cold | 3.024 ohm | 2.790 ohm | +8.38% | 493.7 fF | 226.0 fF |
+| SPDT | ff_hot | 4.075 ohm | 3.844 ohm | +6.01% | 518.5 fF | 240.5 fF |
+
+The DPDT's wiring adds about 0.34 ohm at every corner, half of it in contacts and vias, which is
+12% of the device at ff_cold, so that corner stays pending. The SPDT's calibration termination
+reads 53.6 ohm drawn against 50.6 ohm on the schematic at tt. The cells' whole wiring is 342 fF
+(DPDT) and 625 fF (SPDT), and their areas are 3590 and 5832 um2. In the line's capacitance-only
+extraction the nodes read 410 fF (DPDT) and 528 fF (SPDT) at tt (`signoff sim signoff/borlag.toml
+switch --corner tt`), the values the inductors are sized from.
+
+With both cells extracted in every instance, a whole `signoff run signoff/borlag.toml` on a clean
+clone gave a reference-state loss of 4.10 dB at tt and 4.86 dB at ss_hot, the worst corner, and
+input and output return loss of 13.05 and 13.15 dB at tt and 11.88 and 11.87 dB at ss_hot. The
+schematic cells, with 300 fF nodes and top-up MIMs, had given 2.94 dB of loss at tt, and 3.75 dB
+of loss and 12.04 and 12.02 dB of return loss at ss_hot, in the clean-clone run just before the
+cells were drawn.
+
+| DPDT | SPDT |
+|---|---|
+| ![DPDT layout](doc/img/dpdt_layout.png) | ![SPDT layout](doc/img/spdt_layout.png) |
 
 ## Blocks
 
@@ -95,9 +151,9 @@ For a code b the decode is in_sel = not b0, out_sel = not b3 and x_k = b(k-1) xo
 
 ## Getting started
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator, Yosys,
-OpenSTA (`sta`), Python 3 and the `signoff` command, which is the project's sign-off tool. Python
-packages are listed in `requirements.txt`.
+The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen, KLayout,
+Verilator, Yosys, OpenSTA (`sta`), Python 3 and the `signoff` command, which is the project's
+sign-off tool. Python packages are listed in `requirements.txt`.
 
 S-parameters of all 16 states at the typical corner, with the plot in `doc/img/sparams_tt.png`:
 
@@ -106,8 +162,9 @@ python3 -m pip install -r requirements.txt
 make sim
 ```
 
-Every test, as CI runs it (builds the co-simulation library and the logic current estimate, runs
-pytest, then `signoff run signoff/borlag.toml`):
+Every test, as CI runs it (builds the co-simulation library, the logic current estimate, the two
+drawn cells and their merged netlists, runs pytest, then `signoff run` on every configuration in
+`signoff/`):
 
 ```
 bash .ci/run
