@@ -22,8 +22,8 @@ doc/img/%_layout.png: $(LAYOUT_WORK)/%.gds layout/png.py
 # LINE NETLISTS
 # The line simulates each drawn cell from Magic's capacitance-only extraction with its
 # fingers merged (borlag.pex), because one device per finger made the sparams bench three
-# times slower and the transient benches far slower again. Emptying the cell's pex entry
-# makes signoff extract hand back Magic's own netlist.
+# times slower. Emptying the cell's pex entry makes signoff extract hand back Magic's own
+# netlist.
 pex: $(foreach cell,$(LAYOUT_CELLS),build/pex/$(cell).spice)
 
 build/pex/%.spice: $(LAYOUT_WORK)/%.gds spice/%.spice borlag/pex.py
