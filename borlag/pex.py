@@ -15,6 +15,7 @@ MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_[np
 PARAMETER = re.compile(r"(\w+)=(\S+)")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 SUMMED = ("w", "as", "ad", "ps", "pd")
+OTHER_SIDE = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 
 
 def number(text):
@@ -35,7 +36,7 @@ def join_lines(text):
 
 
 def merge(text):
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in join_lines(text):
         match = MOS.match(line)
         if not match:
@@ -49,17 +50,15 @@ def merge(text):
         key = (model.lower(), gate, body, first, second, parameters["l"])
         if key not in groups:
             groups[key] = {"name": name, "count": 0, **{field: 0.0 for field in SUMMED}}
-            order.append(key)
             out.append(key)
         group = groups[key]
         flipped = drain != first
         group["count"] += 1
         group["w"] += number(parameters["w"])
-        for field in ("as", "ad", "ps", "pd"):
+        for field in OTHER_SIDE:
             if field in parameters:
                 # Fingers in the other orientation give their drain geometry to the source side.
-                target = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}[field] if flipped else field
-                group[target] += number(parameters[field])
+                group[OTHER_SIDE[field] if flipped else field] += number(parameters[field])
 
     lines = []
     for item in out:
