@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 .PHONY: all sim test pytest signoff review clean
 
-all: cosim logic-power layout pex
+all: cosim logic-power layout pex model seq
 
 # S-parameters of all 16 states at tt, with the plot
 sim: layout pex

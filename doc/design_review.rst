@@ -8,7 +8,9 @@ run that covers it. Findings 1 to 8 come from the first review of the plan and f
 the second. Findings 13 to 17 come from the review of the plan's changes after the first circuit,
 and findings 18 to 25 from the review "Design review: line, switch cells and first comparator".
 Findings 26 and 27 come from the first extractions of the drawn switch cells in the line, and
-their figures are from the extracted cells. Every other figure quoted here is from the schematic.
+their figures are from the extracted cells. Finding 32 comes from the review of the revised
+calibration loop and finding 33 from the review "Design review: drawn core and the loop at the
+corners". Only their sequencer parts are built so far. Every other figure quoted here is from the schematic.
 Each names its command in doc/design_notes.md or in the covering row. Where a covering row is still missed, its figure stands in signoff/pending.
 
 .. list-table::
@@ -67,8 +69,10 @@ Each names its command in doc/design_notes.md or in the covering row. Where a co
      - A loop that never starts stops div_clk, so the settle never ends and cal stays high with both
        series switches off. A 1 mA drive gave 6 mV at the sense node against 3 to 5 mV of offset.
      - blocks the design
-     - A watchdog of 2048 clk cycles per state drops cal and sets error. The drive is 4 mA.
-     - ``make seq-test`` (div_clk stopped during a state), loop row ``loop_startup``
+     - A watchdog drops cal and sets error when a state outlasts it (2048 clk cycles at first,
+       4096 since finding 33). The drive is 4 mA.
+     - row ``sequencer_bench`` (div_clk stopped in a settle, in a gate and from the start), loop
+       row ``loop_startup``
    * - 8
      - A -3 dBm 2.4 GHz tone at rf_in couples through the two off series devices into the active
        arm, and the bit-3 loop near 2.2 GHz can lock to it.
@@ -168,8 +172,8 @@ Each names its command in doc/design_notes.md or in the covering row. Where a co
      - The block counter is an 8-bit Galois LFSR with XNOR taps, so zero lies on its cycle. Its
        terminal states for 64, 1024 and 8 cycles come from a constant function, are compared
        into a register and are acted on through control flops decoded a cycle ahead.
-     - ``make seq-test``, which counts div_clk cycles in every settle and gate (exactly 64 and
-       1024, or 8 and 8 with gate_short)
+     - row ``sequencer_bench``, whose bench counts div_clk cycles in every settle and gate
+       (exactly 64 and 1024, or 8 and 8 with gate_short) on the model's loop periods
    * - 18
      - The first comparator could not start the loop. Its CMOS converters switched near 0.6 V,
        about 0.28 V below the limiter's common mode, so near balance the gain from sense to
@@ -255,3 +259,23 @@ Each names its command in doc/design_notes.md or in the covering row. Where a co
        an off switch.
      - sparams rows ``monotonic`` and the return-loss rows with the extracted DPDT, and
        ``signoff run signoff/dpdt.toml``
+   * - 32
+     - cal followed busy and IDLE took start as a level, so after done or a watchdog error with
+       start held high cal was low for one 5 ns cycle. The comparator's start window (100 kohm
+       into 150 fF) was then still at 0.72 VDD and did not reopen, so a retry relied on the slow
+       coupling alone.
+     - margin risk
+     - A calibration starts on the rising edge of start. After done or an error cal stays low for
+       20 clk cycles (100 ns), and a start edge during that rest is held until it ends. Clearing
+       the window's RC while en is low belongs to the comparator and is not built yet.
+     - row ``sequencer_bench`` (start held high, a start two cycles after done or after a
+       timeout, and every cal-low gap of the run checked against 100 ns)
+   * - 33
+     - The watchdog of 2048 clk cycles (10.24 us) was shorter than a full-gate state of a slow
+       but live loop, about 12.3 us with the bit-3 loop at 0.71 GHz at ss_hot. In the sequencer
+       bench a loop of 1187.5 ps timed out in state b0.
+     - fails a row
+     - The watchdog is the sequencer's own constant, 4096 clk cycles for each state (20.5 us),
+       sized from the slowest full-gate state at the slowest corner.
+     - row ``sequencer_bench`` (a loop at 0.70 GHz completes, and a stopped loop drops cal exactly
+       4096 cycles after its state began), planted fault ``seq_watchdog_2048``

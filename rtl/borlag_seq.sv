@@ -18,8 +18,10 @@ module borlag_seq (
 );
 
   localparam int COUNT_WIDTH = 12;
-  localparam int WATCHDOG_WIDTH = 11;
-  localparam logic [WATCHDOG_WIDTH-1:0] WATCHDOG_LAST = 11'd2046;  // cal is low by cycle 2048
+  localparam int WATCHDOG_WIDTH = 12;
+  localparam logic [WATCHDOG_WIDTH-1:0] WATCHDOG_LAST = 12'd4094;  // cal is low by cycle 4096
+  localparam int REST_WIDTH = 5;
+  localparam logic [REST_WIDTH-1:0] REST_LAST = 5'd19;  // cal stays low for 20 cycles
   localparam logic [2:0] LAST_STATE = 3'd4;
 
   typedef enum logic [1:0] {
@@ -36,6 +38,10 @@ module borlag_seq (
   logic   [COUNT_WIDTH-1:0]  count;
   logic   [COUNT_WIDTH-1:0]  reference;
   logic   [WATCHDOG_WIDTH-1:0] watchdog;
+  logic   [REST_WIDTH-1:0]   rest;  // cycles since the last calibration ended
+  logic                      start_previous;
+  logic                      start_pending;
+  logic                      start_edge;
   logic   [COUNT_WIDTH-1:0]  bit_count[4];
 
   // DIVIDED-CLOCK DOMAIN
@@ -148,6 +154,26 @@ module borlag_seq (
     end
   end
 
+  // START
+
+  // A start edge that comes while cal rests is held until the rest is over.
+  // Reset leaves the rest complete, so a start right after reset is taken at
+  // once, and start already high at release counts as an edge. A reset that
+  // cuts a calibration short must itself last 100 ns to reopen the
+  // comparator's start window.
+  assign start_edge = start && !start_previous;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      start_previous <= 1'b0;
+      start_pending  <= 1'b0;
+    end else begin
+      start_previous <= start;
+      if (busy) start_pending <= 1'b0;
+      else if (start_edge) start_pending <= 1'b1;
+    end
+  end
+
   // SEQUENCER
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -159,12 +185,15 @@ module borlag_seq (
       count      <= '0;
       reference  <= '0;
       watchdog   <= '0;
+      rest       <= REST_LAST;
       busy       <= 1'b0;
       done       <= 1'b0;
       error      <= 1'b0;
       for (int i = 0; i < 4; i++) bit_count[i] <= '0;
     end else if (phase == IDLE) begin
-      if (start) begin
+      if (rest != REST_LAST) begin
+        rest <= rest + 1'b1;
+      end else if (start_edge || start_pending) begin
         phase      <= WAIT;
         state      <= '0;
         short_gate <= gate_short;
@@ -176,6 +205,7 @@ module borlag_seq (
     end else if (watchdog == WATCHDOG_LAST) begin
       phase <= IDLE;
       arm   <= 1'b0;
+      rest  <= '0;
       busy  <= 1'b0;
       error <= 1'b1;
     end else begin
@@ -205,6 +235,7 @@ module borlag_seq (
           watchdog <= '0;
           if (state == LAST_STATE) begin
             phase <= IDLE;
+            rest  <= '0;
             busy  <= 1'b0;
             done  <= 1'b1;
           end else begin

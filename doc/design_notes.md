@@ -320,3 +320,40 @@ run that showed it is named with each one.
   LFSR bit's next state is an AND-OR of the two, since they are never high together. The same
   check gives +0.23 ns, with the registered compare as the worst endpoint, against -0.99 ns for
   the binary counter. This is an estimate from an unrouted netlist, not the flow's figure.
+
+### Watchdog and restart on the model's periods
+- Failed: the sequencer bench on the model's loop periods gave 55 failures on the sequencer with a
+  2048-cycle watchdog and a level-sensitive start (`signoff sim signoff/borlag.toml seq_bench
+  --corner tt` with the earlier RTL).
+- Cause: a full-gate state of a loop at 1187.5 ps needs about 2080 clk cycles, so the slow but
+  live case timed out in state b0. With start sampled as a level, a start held high after done
+  brought cal back high after 30 ns.
+- Fix: a watchdog of 4096 cycles, a start taken on its rising edge, and a rest of 20 clk cycles
+  with cal low after every calibration.
+
+## Model
+
+### Repeated time points in the model loop
+- Failed: the model loop's wrdata file was rejected with "the scale does not rise" (`python3 -m
+  borlag.model predict`, tt).
+- Cause: the transient cut its step at breakpoints finer than wrdata prints, so time values
+  repeated.
+- Fix: the model's reader drops a repeated time, keeping the first, and still rejects time that
+  runs backwards.
+
+### Crossing at the edge of the window
+- Failed: the delay of the last edge in a window fell after the end of the run.
+- Cause: the window was found on the sense crossings, but the delay step recomputed the sense
+  mean over that window, so the last crossing moved slightly inside it.
+- Fix: the mean found with the window is passed on to the delay step.
+
+### Comparator block run at ss_hot
+- Failed: the model bench stopped at ss_hot with "no crossing after 7.585 ns" (`signoff sim
+  signoff/borlag.toml model --corner ss_hot`).
+- Cause: the comparator takes about 450 ps there, and the run ended less than that after the last
+  input edge. Its stimulus periods of 0.8 and 1.1 ns also left the ss_hot loops (1.14 to 1.37 ns)
+  to extrapolation.
+- Fix: the run goes on for 0.6 ns after the last edge, and the stimulus periods are 0.7 and
+  1.4 ns with sense swings of about 24 and 72 mV, which bracket the loops of every corner. The
+  model's state-15 error is then 0.04 ps at ss_hot.
+
