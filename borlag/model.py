@@ -26,9 +26,9 @@ AC_SWEEP = "ac lin 241 0.5e9 6.5e9"
 
 # COMPARATOR STIMULUS
 # Source half swings in the comparator testbench's amp_mv scale (2.4 mV per unit). Sense
-# swings of about 24 and 72 mV and periods of 0.7 and 1.4 ns bracket the loops of every
+# swings of about 36 and 96 mV and periods of 0.7 and 1.4 ns bracket the loops of every
 # corner, so the table is interpolated and never extrapolated far.
-AMPLITUDES = (12, 36)
+AMPLITUDES = (18, 48)
 PERIODS = (700e-12, 1400e-12)
 STIMULUS_EDGE = 50e-12
 PERIODS_EACH = 2  # the last period of each step is measured, the first lets it settle
@@ -495,14 +495,17 @@ def model_loop(folder, osdi, parts, comparator, targets):
             raise MeasurementError(f"comparator delay {targets[state] * 1e12:.1f} ps leaves no delay line")
         lines += [f"* STATE {state}", *path(state, code, parts, "cal"),
                   f"Esense_{state} sense_{state} 0 out_{state} 0 {parts['tap_end_ratio']:.6g}",
-                  f"Tdelay_{state} sense_{state} 0 late_{state} 0 z0=50 td={line_delay:.6e}",
+                  f"Tdelay_{state} sense_{state} 0 late_{state} 0 z0=50 td={line_delay:.6e} rel=10 abs=10",
                   f"Rlate_{state} late_{state} 0 50",
                   f"Blimit_{state} limit_{state} 0 v = tanh((v(late_{state}) + v(hold)) / {LIMITER_VOLTS:g})",
                   f"Rshape_{state} limit_{state} shape_{state} 1k",
                   f"Cshape_{state} shape_{state} 0 {tau / 1e3:.6e}",
                   f"Bdrive_{state} 0 in_{state} i = -{current:.6e} * v(shape_{state})"]
     outputs = " ".join(f"v(sense_{state}) v(shape_{state})" for state in CALIBRATION)
-    lines += [".control", "set num_threads=1", f"tran 1p {stop:.4e} 0 1p",
+    # With the delay line's default breakpoint control, a few mismatch samples in twenty
+    # stopped with a timestep too small, whatever the integration method and step. Fewer
+    # breakpoints (rel and abs of 10) ran every one, and the 1 ps step still holds the edges.
+    lines += [".option method=gear", ".control", "set num_threads=1", f"tran 1p {stop:.4e} 0 1p",
               f"wrdata model_loop.dat {outputs}", ".endc", ".end"]
     ngspice(folder, "model_loop", "\n".join(lines) + "\n")
     time, vectors = read_waveforms(Path(folder) / "model_loop.dat", 2 * len(CALIBRATION))

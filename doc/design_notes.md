@@ -354,6 +354,25 @@ run that showed it is named with each one.
   input edge. Its stimulus periods of 0.8 and 1.1 ns also left the ss_hot loops (1.14 to 1.37 ns)
   to extrapolation.
 - Fix: the run goes on for 0.6 ns after the last edge, and the stimulus periods are 0.7 and
-  1.4 ns with sense swings of about 24 and 72 mV, which bracket the loops of every corner. The
-  model's state-15 error is then 0.04 ps at ss_hot.
+  1.4 ns, which bracket the loops of every corner. The model's state-15 error is then 0.04 ps at
+  ss_hot.
+
+### Comparator table below the loop's swing
+- Failed: one tt mismatch sample of the calibration bench read every bit about 16% long, an RMS
+  error of 19.3 ps against 1.9 to 3.4 ps for the others (`signoff sim signoff/borlag.toml
+  calibration --corner tt`).
+- Cause: the table's low swing was 24 mV, where an offset of a few mV already doubles the
+  comparator's delay. The sample's loops ran at 44 to 47 mV, and interpolation in log swing from
+  24 to 72 mV put a slope of several ps per mV between the reference and bit 3.
+- Fix: the table's swings are about 36 and 96 mV, which bracket the loops of every corner (42 to
+  93 mV in the model bench). The tt samples then give 1.37 to 3.12 ps.
+
+### Timestep too small in the model loop
+- Failed: two to four of twenty tt samples stopped in the model loop with a timestep too small,
+  at varying nodes (calibration bench, tt).
+- Cause: the delay lines that stand for the comparator's delay set a breakpoint at every bend of
+  their input. Gear integration, a softer limiter and a 0.5 ps step each cleared some samples and
+  not others.
+- Fix: the delay lines run with rel and abs of 10, which cleared every failed sample. Bit delays at
+  tt moved by less than 0.1 ps.
 
