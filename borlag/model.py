@@ -26,10 +26,14 @@ AC_SWEEP = "ac lin 241 0.5e9 6.5e9"
 
 # COMPARATOR STIMULUS
 # Source half swings in the comparator testbench's amp_mv scale (2.4 mV per unit). Sense
-# swings of about 36 and 96 mV and periods of 0.7 and 1.4 ns bracket the loops of every
-# corner, so the table is interpolated and never extrapolated far.
+# swings of about 36 and 96 mV bracket the loops of every corner.
 AMPLITUDES = (18, 48)
-PERIODS = (700e-12, 1400e-12)
+# A loop's half period is the comparator's delay plus the line's edge delay, 90 to 210 ps in
+# the calibration states, so a stimulus whose half period is shorter than the delay asks the
+# comparator for what the loop never does. The table's periods therefore follow the delay
+# that a probe at a long period gives at the same corner and sample.
+PROBE_PERIOD = 1.3e-9
+LINE_SHARE = (100e-12, 260e-12)
 STIMULUS_EDGE = 50e-12
 PERIODS_EACH = 2  # the last period of each step is measured, the first lets it settle
 REST = 0.5e-9
@@ -42,7 +46,8 @@ COMPARATOR_STEP = "tran 1p {stop} 0 2p"
 LOOP_RELEASE = 1.5e-9
 LOOP_PERIODS = 9
 LOOP_MEASURED = 5  # periods at the end of the run
-LOOP_PASSES = 2
+LOOP_PASSES = 4
+LOOP_FIT = 0.1e-12  # comparator delay in the loop against its table value
 LIMITER_VOLTS = 1e-3
 
 
@@ -309,10 +314,14 @@ def block_run(folder, header, netlist, vdd):
     return figures
 
 
-def stimulus_steps():
+def table_periods(probe_delay):
+    return tuple(2 * (probe_delay + share) for share in LINE_SHARE)
+
+
+def stimulus_steps(periods):
     """The comparator stimulus as (start, period, amplitude) steps, amplitude and period changed one at a time."""
-    order = [(PERIODS[0], AMPLITUDES[0]), (PERIODS[0], AMPLITUDES[1]),
-             (PERIODS[1], AMPLITUDES[1]), (PERIODS[1], AMPLITUDES[0])]
+    order = [(periods[0], AMPLITUDES[0]), (periods[0], AMPLITUDES[1]),
+             (periods[1], AMPLITUDES[1]), (periods[1], AMPLITUDES[0])]
     steps, start = [], REST
     for period, amplitude in order:
         steps.append((start, period, amplitude))
@@ -381,20 +390,30 @@ X2 clk_out div_en div_clk vaux 0 tspc_div8
 set num_threads=1
 save sense_a i(Vdrive)
 {step}
-wrdata comparator.dat v(sense_a) i(Vdrive)
+wrdata {data} v(sense_a) i(Vdrive)
 .endc
 .end
 """
 
 
-def comparator_run(folder, header, netlist, vdd):
-    steps, stop = stimulus_steps()
+def comparator_run(folder, header, netlist, vdd, name, steps, stop):
     points = "\n".join(f"+ {t:.6e} {value:g}" for t, value in stimulus_points(steps)) + ")"
-    text = COMPARATOR_DECK.format(header=header, netlist=netlist, vdd=vdd, points=points,
+    text = COMPARATOR_DECK.format(header=header, netlist=netlist, vdd=vdd, points=points, data=f"{name}.dat",
                                   mean=2.4e-3 * max(AMPLITUDES), step=COMPARATOR_STEP.format(stop=f"{stop:.6e}"))
-    ngspice(folder, "comparator", text)
-    time, (sense, drive) = read_waveforms(Path(folder) / "comparator.dat", 2)
+    ngspice(folder, name, text)
+    time, (sense, drive) = read_waveforms(Path(folder) / f"{name}.dat", 2)
     return comparator_figures(time, sense, drive, steps)
+
+
+def comparator_table(folder, header, netlist, vdd):
+    """The probe's delay at a long period, then the delay table at periods that follow it."""
+    steps = [(REST, PROBE_PERIOD, AMPLITUDES[1])]
+    probe = comparator_run(folder, header, netlist, vdd, "probe", steps, REST + PERIODS_EACH * PROBE_PERIOD + TAIL)
+    probe_delay = probe["table"][0][2]
+    steps, stop = stimulus_steps(table_periods(probe_delay))
+    comparator = comparator_run(folder, header, netlist, vdd, "comparator", steps, stop)
+    comparator["probe_delay"] = probe_delay
+    return comparator
 
 
 def comparator_figures(time, sense, drive, steps):
@@ -404,7 +423,11 @@ def comparator_figures(time, sense, drive, steps):
         first = start + (PERIODS_EACH - 1) * period
         last = first + period
         sense_swing = swing(time, sense, first, last)
-        table.append((sense_swing, period, delays(time, sense, drive, first, last)))
+        delay = delays(time, sense, drive, first, last)
+        if not delay < period / 2:
+            raise MeasurementError(f"the comparator takes {delay * 1e12:.0f} ps at a {period * 1e12:.0f} ps "
+                                   "period, so it does not answer every edge")
+        table.append((sense_swing, period, delay))
         swings.append(swing(time, drive, first, last))
         edges.append(edge_time(time, drive, first, last))
     return {"table": table, "drive_swing": float(np.mean(swings)), "drive_edge": float(np.mean(edges))}
@@ -534,7 +557,7 @@ def predict(folder, header, netlist, vdd):
     osdi = compile_model(folder)
     parts = block_run(folder, header, netlist, vdd)
     parts.update(design_capacitances(LINE.read_text()))
-    comparator = comparator_run(folder, header, netlist, vdd)
+    comparator = comparator_table(folder, header, netlist, vdd)
     table = comparator["table"]
 
     # LOOP, EACH CALIBRATION STATE
@@ -542,14 +565,21 @@ def predict(folder, header, netlist, vdd):
     # previous pass gave, and the delay line is trimmed by what the model's own
     # limiter and edge add.
     guess_swing = float(np.sqrt(min(entry[0] for entry in table) * max(entry[0] for entry in table)))
-    guess_period = float(np.mean(PERIODS))
+    guess_period = float(np.mean([entry[1] for entry in table]))
     targets = {state: interpolate_delay(table, guess_swing, guess_period) for state in CALIBRATION}
     lines = dict(targets)
     for _ in range(LOOP_PASSES):
         loops = model_loop(folder, osdi, parts, comparator, lines)
         for state, loop in loops.items():
             targets[state] = interpolate_delay(table, loop["swing"], loop["period"])
+        fit = max(abs(targets[state] - loop["delay"]) for state, loop in loops.items())
+        if fit < LOOP_FIT:
+            break
+        for state, loop in loops.items():
             lines[state] += targets[state] - loop["delay"]
+    else:
+        raise MeasurementError(f"the model loop does not settle on the comparator's table: {fit * 1e12:.2f} ps "
+                               f"apart after {LOOP_PASSES} passes")
 
     frequency, responses = model_ac(folder, osdi, parts)
     delays_3ghz = np.array([delay_at(frequency, response, DELAY_FREQUENCY) for response in responses])
@@ -563,8 +593,13 @@ def predict(folder, header, netlist, vdd):
     parameters = dict(parts)
     parameters["cspdt_design_ff"] = parameters.pop("cspdt") * 1e15
     parameters["cdpdt_design_ff"] = parameters.pop("cdpdt") * 1e15
+    parameters["probe_delay_ps"] = comparator["probe_delay"] * 1e12
+    short_period = min(entry[1] for entry in table)
+    low_swings = {period: min(entry[0] for entry in table if entry[1] == period) for _, period, _ in table}
     for swing_value, period, delay in table:
-        name = f"{swing_value * 1e3:.0f}mv_{period * 1e12:.0f}ps"
+        name = ("low" if swing_value == low_swings[period] else "high") + ("_short" if period == short_period else "_long")
+        parameters[f"table_swing_{name}_mv"] = swing_value * 1e3
+        parameters[f"table_period_{name}_ps"] = period * 1e12
         parameters[f"comparator_delay_{name}_ps"] = delay * 1e12
     parameters["drive_swing_ma"] = comparator["drive_swing"] * 1e3
     parameters["drive_edge_ps"] = comparator["drive_edge"] * 1e12

@@ -159,10 +159,14 @@ Each names its command in doc/design_notes.md or in the covering row. Where a co
        phase delay. An ideal-inductor ladder trimmed at 3 GHz passes it yet reads the bits about
        2.4% low after conversion.
      - margin risk
-     - The model must carry the line's dispersion and the comparator's delay against amplitude
-       and frequency, and its bench must print the bit delays from its own predicted periods
-       beside the loop bench's. The rule is written into the model's pending row.
-     - not built yet (pending ``model``)
+     - The model's inductors carry the same skin-effect branch as the transistor line's, and its
+       loop is closed by the comparator's delay against swing and period from a block run at the
+       same corner and sample, timed at the sense crossings. The model bench prints the bits from
+       the model's own periods beside its group-delay bits. A row holding them against the loop
+       bench is not built, and the model's table misses the dependence on the sense edge (bit 3
+       at ss_hot reads 110.35 ps in the model and 117.10 ps in the loop bench).
+     - row ``model_agreement`` at every corner, the model bench's printed bits, and planted fault
+       ``rail_100_section_cap``
    * - 17
      - A window of N blocks with a registered compare ends on state N-2, so a 256-block gate on
        an 8-bit maximal LFSR needs state 254, and a terminal of state 255 is state 0 again. The

@@ -179,8 +179,16 @@ def test_calibration_path_has_ends_and_no_spdt():
     assert sum(line.startswith("NSd") for line in lines) == 3
 
 
+def test_table_periods_follow_the_probe():
+    short, long = model.table_periods(300e-12)
+    assert short == pytest.approx(800e-12)
+    assert long == pytest.approx(1120e-12)
+    assert model.table_periods(450e-12)[0] > short
+
+
 def test_stimulus_keeps_its_mean():
-    steps, stop = model.stimulus_steps()
+    steps, stop = model.stimulus_steps(model.table_periods(320e-12))
+    assert [step[1] for step in steps] == sorted(step[1] for step in steps)
     time = np.arange(0, stop, STEP)
     points = np.array(model.stimulus_points(steps))
     value = np.interp(time, points[:, 0], points[:, 1])
@@ -188,3 +196,16 @@ def test_stimulus_keeps_its_mean():
         inside = (time >= start + period) & (time < start + 2 * period)
         assert np.mean(value[inside]) == pytest.approx(0, abs=0.02 * amplitude)
         assert value[inside].max() == pytest.approx(amplitude)
+
+
+def test_table_of_a_comparator_that_keeps_up():
+    time, sense, drive = loop_waves(period=800e-12, delay=300e-12)
+    steps = [(2e-9, 800e-12, 18), (4e-9, 800e-12, 48)]
+    figures = model.comparator_figures(time, sense, drive, steps)
+    assert [entry[2] for entry in figures["table"]] == pytest.approx([300e-12, 300e-12], abs=0.2e-12)
+
+
+def test_table_of_a_comparator_that_misses_edges_fails():
+    time, sense, drive = loop_waves(period=800e-12, delay=450e-12)
+    with pytest.raises(MeasurementError):
+        model.comparator_figures(time, sense, drive, [(2e-9, 800e-12, 18)])

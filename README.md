@@ -50,6 +50,10 @@ signoff/borlag.toml BENCH --corner CORNER`.
 | Comparator delay change over 3 dB of input | 0.7 ps max | 4.28 ps (missed) | 16.7 ps at ss_hot | comparator |
 | Comparator delay change between loop frequencies | 0.5 ps max | 0.18 ps | 3.04 ps at ss_hot (missed) | comparator |
 | Static current at 125 C (stretch) | 5 uA max | 1.81 uA | 7.17 uA at ff (missed) | static |
+| Model against transistors, state-15 group delay at 3 GHz | 3 ps max | 1.23 ps | 2.06 ps at ff_cold | model |
+| Calibrated RMS delay error, 20 seeds (model periods) | 5 ps max | 1.37 to 3.01 ps | 5.0 to 21.8 ps at ss_hot, 5.22 ps at ss_cold (missed) | calibration |
+| Sequencer bench failures | 0 | 0 | tt only | seq_bench |
+| Unknown outputs after reset (Icarus) | 0 | 0 | tt only | seq_reset |
 
 The calibration current adds an estimate of the sequencer's current (1.53 mA, from a Yosys
 netlist on the kit's cells and an OpenSTA power report, `make logic-power`) to the simulated
@@ -76,6 +80,63 @@ over the ten samples at each corner of the same run.
 | ff_hot | -4.97 to 7.81 mV | 3 and 7 | 0.97 to 1.11 ns | 0.97 to 1.11 ns | 10 |
 
 ![S-parameters of all 16 states at tt](doc/img/sparams_tt.png)
+
+## Model and calibration
+
+The line model is a set of small Verilog-A modules compiled by OpenVAF (`make model`): an inductor
+with the same loss as `spice/inductor.spice` (half of its 6 GHz resistance at DC and a skin-effect
+branch), a section capacitor, a conducting switch (its series Ron between two halves of its node
+capacitance, which holds the Coff of the off devices and the idle rail) and a calibration end.
+`model/borlag_line.spice` builds the rails from them, and `borlag/model.py` places the path of any
+code. Every parameter comes from block runs at the bench's own corner and sample: the drawn
+switch cells' Ron and node capacitance, the calibration termination, the cap_cmim values, and the
+comparator's delay from the sense crossing its mean to the drive current crossing its middle. A
+probe at a 1.3 ns period gives the delay D0, and a second transient gives a table at sense swings
+of about 36 and 96 mV and periods of 2 (D0 + 100 ps) and 2 (D0 + 260 ps). These bracket every
+calibration loop, whose half period is the comparator's delay plus 90 to 210 ps of line, and
+never ask the comparator for an edge before it has answered the last one. The table comes from
+square-wave stimuli with 50 ps edges, so it carries the delay's dependence on swing and period but
+not on the shape of the sense edge.
+
+A loop period comes from a transient of the model line closed between its calibration ends by the
+comparator's delay, timed at the sense crossings as the transistor loop is. OpenVAF has no delay
+operator, so the model's deck closes the loop with a matched lossless line for the delay, a
+limiter and a current source of the measured drive swing and edge. These stand for the comparator
+in the model only, never in a transistor run.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| model | block runs, the model's 16 codes and loops, the transistor line in codes 0 and 15 | max_state_error_ps, the model's bit delays from its own periods and its group-delay bits |
+| calibration | the model's periods at the sample's corner and seed as div_clk for the sequencer in Verilator, full 1024-cycle gate, clk at a seeded phase | rms_error_ps of the 16 calibrated states against the model's group delay at 3 GHz |
+| seq_bench | the sequencer in Verilator on the model's tt periods | failures |
+| seq_reset | the sequencer in Icarus through reset | unknown_outputs |
+
+The calibration bench adds a timing jitter to div_clk that is an estimate. It is the comparator's
+output noise from a `.noise` run, referred to its input and divided by the sense slope, and it
+changes a count by about 0.03 at tt. The sequencer starts a calibration on the rising edge of
+start, holds cal low for at least 20 clk cycles between two calibrations, and ends a state whose
+loop has stopped after 4096 clk cycles (20.5 us).
+
+The model's figures come from `signoff sim signoff/borlag.toml model --corner C` at each corner.
+
+| Corner | State-15 error | Bits from the model's periods | Group-delay bits at the loop frequencies |
+|---|---|---|---|
+| tt | 1.23 ps | 12.57, 25.51, 51.10, 101.95 ps | 12.78, 25.52, 50.89, 101.54 ps |
+| ss_hot | 0.04 ps | 13.79, 27.70, 55.32, 110.35 ps | 13.63, 27.26, 54.18, 107.28 ps |
+| ss_cold | 0.42 ps | 13.34, 27.00, 53.99, 107.92 ps | 13.61, 27.27, 54.28, 107.58 ps |
+| ff_cold | 2.06 ps | 11.85, 24.16, 48.31, 96.07 ps | 12.09, 24.10, 48.17, 96.61 ps |
+| ff_hot | 1.78 ps | 12.02, 24.22, 48.63, 96.67 ps | 12.04, 23.93, 47.80, 96.08 ps |
+
+Note that at ss_hot the model reads bit 3 at 110.35 ps where the transistor loop bench reads
+117.10 ps (the clean-clone run before the model), so the model's comparator table misses part of
+the slow corner's dependence on the sense edge. The calibration figures come from `signoff sim
+signoff/borlag.toml calibration --corner C`, 20 seeds at each corner: 1.37 to 3.01 ps at tt, 0.87
+to 2.32 ps at ff_cold, 1.07 to 2.78 ps at ff_hot, 2.83 to 5.22 ps at ss_cold and 5.0 to 21.8 ps at
+ss_hot, where one more seed's model loop does not settle on its comparator table. The bits are raw
+period differences with no per-bit correction yet. At tt they read 0.2 to 0.6 ps above their 3 GHz
+group delays, so calibrated states are further off than the 0.5 to 0.7 ps of uncalibrated 12.5 ps
+steps. The sequencer rows were run at tt by `signoff sim`, and the whole bench with the present
+sequencer gave 5 states and 8.40 mA (6.78 mA analog and 1.62 mA logic estimate).
 
 ## Drawn core
 
@@ -145,6 +206,7 @@ cells were drawn.
 | comparator | spice/comparator.spice | sense_a sense_b drive_a drive_b clk_out in_sel out_sel en vdd vss |
 | tspc_div8 | spice/tspc_div8.spice | clk en div_clk vdd vss |
 | borlag | spice/borlag.spice | rf_in rf_out in_sel out_sel cal x1 x2 x3 div_clk vdd vss |
+| model line | model/borlag_line.va, model/borlag_line.spice | Verilog-A inductor, capacitor, switch and termination, rails |
 | borlag_seq | rtl/borlag_seq.sv | clk rst_n start gate_short code div_clk in_sel out_sel cal x busy done error rd_sel rd_data |
 
 For a code b the decode is in_sel = not b0, out_sel = not b3 and x_k = b(k-1) xor b(k).
@@ -152,7 +214,7 @@ For a code b the decode is in_sel = not b0, out_sel = not b3 and x_k = b(k-1) xo
 ## Getting started
 
 The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen, KLayout,
-Verilator, Yosys, OpenSTA (`sta`), Python 3 and the `signoff` command, which is the project's
+Verilator, Icarus Verilog, OpenVAF, Yosys, OpenSTA (`sta`), Python 3 and the `signoff` command, which is the project's
 sign-off tool. Python packages are listed in `requirements.txt`.
 
 S-parameters of all 16 states at the typical corner, with the plot in `doc/img/sparams_tt.png`:
@@ -174,7 +236,8 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off; 
 that every failing item is on the pending list.
 
 Longer block runs are make targets whose results are kept in `doc/review/`: `make review-switch`,
-`make review-inductor`, `make review-divider`, `make review-loop-tone` and `make seq-test`.
+`make review-inductor`, `make review-divider` and `make review-loop-tone`. `make seq-test` runs the
+sequencer bench on fixed loop periods near those of tt, without the model.
 
 `make -j2 review-crossings` runs the short block benches at the four corner crossings of
 `review/crossings.toml` (slow devices with best-case passives, fast devices with worst-case ones,

@@ -376,3 +376,16 @@ run that showed it is named with each one.
 - Fix: the delay lines run with rel and abs of 10, which cleared every failed sample. Bit delays at
   tt moved by less than 0.1 ps.
 
+### Table periods the loop never runs at
+- Failed: at ss_hot, with table periods fixed at 0.7 and 1.4 ns, mismatch samples read bits far
+  off or negative, up to 166 ps of RMS error (`signoff sim signoff/borlag.toml calibration
+  --corner ss_hot`).
+- Cause: the comparator takes 430 to 500 ps there, longer than the 350 ps half period of the
+  short stimulus, so it answered each input edge after the next had come and the table's period
+  slope was false. A loop never runs there, since its half period is the delay plus the line's.
+  With a slope of delay on period above one half, the model loop's passes also diverged.
+- Fix: a probe at 1.3 ns gives the delay D0, and the table's periods are 2 (D0 + 100 ps) and
+  2 (D0 + 260 ps). A table delay longer than half its period fails the run, and so does a model
+  loop that has not settled on its table within 0.1 ps after four passes. The ss_hot samples then
+  give 5.0 to 21.8 ps, with one sample unsettled.
+
