@@ -46,7 +46,7 @@ signoff/borlag.toml BENCH --corner CORNER`.
 | Start-up to a settled oscillation | 20 ns max | 8.6 ns | 12.0 ns at ss_cold | loop |
 | Loop start-up with mismatch, 10 samples | 2 states | 2 in every sample | 2 in every sample | startup |
 | Calibration states completed by the whole circuit | 5 | 5 | tt only | whole |
-| Calibration current, macro plus logic estimate | 12 mA max | 8.31 mA | tt only | whole |
+| Calibration current, macro plus logic estimate | 12 mA max | 8.40 mA | tt only | whole |
 | Comparator delay change over 3 dB of input | 0.7 ps max | 4.28 ps (missed) | 16.7 ps at ss_hot | comparator |
 | Comparator delay change between loop frequencies | 0.5 ps max | 0.18 ps | 3.04 ps at ss_hot (missed) | comparator |
 | Static current at 125 C (stretch) | 5 uA max | 1.81 uA | 7.17 uA at ff (missed) | static |
@@ -55,7 +55,7 @@ signoff/borlag.toml BENCH --corner CORNER`.
 | Sequencer bench failures | 0 | 0 | tt only | seq_bench |
 | Unknown outputs after reset (Icarus) | 0 | 0 | tt only | seq_reset |
 
-The calibration current adds an estimate of the sequencer's current (1.53 mA, from a Yosys
+The calibration current adds an estimate of the sequencer's current (1.62 mA, from a Yosys
 netlist on the kit's cells and an OpenSTA power report, `make logic-power`) to the simulated
 macro current (6.78 mA). The loop runs at 1.20 GHz in the reference state and 0.96 GHz in the
 bit-3 state at tt, slower than planned, because the comparator's delay is about 324 ps at tt and
@@ -63,9 +63,9 @@ bit-3 state at tt, slower than planned, because the comparator's delay is about 
 drives the comparator at the schematic line's loop periods at tt (982 and 775 ps). Other figures
 of the sparams bench at tt: RMS delay error against 12.5 ps steps 1.36 ps, and worst departure of
 any state from its 3 GHz delay over 0.5 to 6 GHz 12.65 ps. The loop and start-up figures come
-from 70 ns and 20 ns runs of the present comparator. The clean-clone CI run with the model, calibration and
-sequencer benches took 27.6 minutes on eight cores and 160 CPU minutes, and gave every model,
-calibration and sequencer figure of this page again.
+from 70 ns and 20 ns runs of the present comparator. The clean-clone CI run with the model,
+calibration and sequencer benches took 27.6 minutes on eight cores and 160 CPU minutes, and gave
+every model, calibration and sequencer figure of this page again.
 
 The startup bench also opens the loop in each sample's run and feeds a 30 mV, 8 ns triangle to
 the comparator, whose offset is the mean first-pair gate differential at its output's up and down
