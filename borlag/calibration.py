@@ -1,6 +1,4 @@
-import fcntl
 import os
-import re
 import subprocess
 import sys
 import zlib
@@ -9,11 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from borlag import model
+from borlag.build import make
 from borlag.data import MeasurementError, read_vectors
 
 ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "build" / "calibration" / "calibration_tb"
-HARNESS_LOCK = ROOT / "build" / "calibration.lock"
 PDK_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 STATES = ("ref", "b0", "b1", "b2", "b3")
@@ -61,19 +59,8 @@ def nominal_delays():
 
 # HARNESS
 
-def build_harness():
-    """Bring the harness up to date with the RTL, one bench at a time."""
-    # A bench started under make would hand its job server to this make, so
-    # the parent's flags are dropped.
-    inherited = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")
-    settings = {name: value for name, value in os.environ.items() if name not in inherited}
-    HARNESS_LOCK.parent.mkdir(parents=True, exist_ok=True)
-    with open(HARNESS_LOCK, "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        result = subprocess.run(["make", "-s", "calibration-tb"], cwd=ROOT, env=settings,
-                                capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasurementError(f"make calibration-tb failed: {(result.stdout + result.stderr).strip()[-2000:]}")
+def build_harness(log):
+    make("calibration-tb", log)
 
 
 def harness_arguments(divided_ps, phase_ps, jitter_ps, seed):
@@ -217,12 +204,7 @@ def run_noise(folder, header, netlist, sense_mean):
     folder = Path(folder)
     for name in ("noise_ac.dat", "noise_spectrum.dat"):
         (folder / name).unlink(missing_ok=True)
-    deck = folder / "noise.sp"
-    deck.write_text(noise_deck(header, netlist, sense_mean))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "noise.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error|singular", result.stdout + result.stderr, re.M | re.I):
-        raise MeasurementError(f"noise run failed, see {folder / 'noise.log'}")
+    model.ngspice(folder, "noise", noise_deck(header, netlist, sense_mean))
     frequency, (sense, chain) = read_vectors(folder / "noise_ac.dat", 2, complex_values=True)
     noise_frequency, (output_noise,) = read_vectors(folder / "noise_spectrum.dat", 1)
     gain = midband_gain(frequency, sense, chain)
@@ -308,7 +290,7 @@ def measure(settings, prediction):
     harness_seed = int(generator.integers(1, 2**31 - 1))
 
     # SEQUENCER
-    build_harness()
+    build_harness(folder / "harness_build.log")
     divided_ps = {state: DIVISION * periods[state] for state in STATES}
     counts = run_harness(divided_ps, phase_ps, divided_jitter_ps, harness_seed, folder / "harness.log")
     bits = np.array(counts) * COUNT_PS

@@ -1,4 +1,3 @@
-import fcntl
 import math
 import os
 import re
@@ -6,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from borlag.build import make
 from borlag.data import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -93,15 +93,9 @@ def read_result(text):
 
 
 def build(log):
-    """Bring the Verilator bench up to date, one build at a time."""
-    lock_path = ROOT / "build" / "seq" / "build.lock"
-    lock_path.parent.mkdir(parents=True, exist_ok=True)
-    with open(lock_path, "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        result = subprocess.run(["make", "--no-print-directory", "seq"], cwd=ROOT, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not BENCH.is_file():
-        raise MeasurementError(f"make seq failed, see {log}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    make("seq", log)
+    if not BENCH.is_file():
+        raise MeasurementError(f"make seq left no bench at {BENCH}")
 
 
 def run(periods, folder):

@@ -112,8 +112,8 @@ def test_arguments_are_in_femtoseconds():
 # HARNESS RUN
 
 @pytest.fixture(scope="module")
-def harness():
-    calibration.build_harness()
+def harness(tmp_path_factory):
+    calibration.build_harness(tmp_path_factory.mktemp("harness") / "build.log")
 
 
 def test_harness_counts_known_periods(harness, tmp_path):
