@@ -35,11 +35,6 @@ def plot_sparams(folder, target):
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=90)
 
-    touchstone = Path("build/touchstone")
-    touchstone.mkdir(parents=True, exist_ok=True)
-    for code, (hertz, parameters) in enumerate(states):
-        sparams.network(hertz, parameters, f"borlag_state{code:02d}").write_touchstone(dir=str(touchstone))
-
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:

@@ -4,7 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
+from borlag.build import make
 from borlag.data import MeasurementError, read_vectors
+from borlag.flow import read_logic_estimate, read_routed_logic
 from borlag.loop import rising_edges
 
 STATES = ("ref", "b0", "b1", "b2", "b3")
@@ -12,26 +14,9 @@ GATE_CYCLES = 8  # gate_short
 CLOCK_PERIOD = 5e-9
 COUNT_TOLERANCE = 1
 LEAST_PERIODS = 3
-LOGIC_ESTIMATE = Path(__file__).resolve().parent.parent / "build" / "logic" / "power.txt"
-
-
-def read_logic_estimate(path):
-    """Sequencer current in mA from the power report's `idd_logic_est_ma = VALUE` line."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error.strerror} (made by `make logic-power`)") from error
-    for line in lines:
-        name, _, value = line.partition("=")
-        if name.strip() == "idd_logic_est_ma":
-            try:
-                current = float(value)
-            except ValueError as error:
-                raise MeasurementError(f"{path}: unreadable estimate '{value.strip()}'") from error
-            if not np.isfinite(current) or current <= 0:
-                raise MeasurementError(f"{path}: estimate {current} mA is not a positive current")
-            return current
-    raise MeasurementError(f"{path}: no idd_logic_est_ma line")
+ROOT = Path(__file__).resolve().parent.parent
+LOGIC_ESTIMATE = ROOT / "build" / "logic" / "power.txt"
+LOGIC_ROUTED = ROOT / "build" / "flow" / "power.txt"
 
 
 def falling_edge(time, value, vdd, after):
@@ -77,10 +62,11 @@ def mean_over(time, value, start, stop):
     return np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (stop - start)
 
 
-def measure(folder, vdd, logic_file=None):
+def measure(folder, vdd, logic_file=None, routed_file=None):
     folder = Path(folder)
     time, (divided, cal, strobe, state, count, idd) = read_vectors(folder / "whole.dat", 6)
-    logic = read_logic_estimate(logic_file or LOGIC_ESTIMATE)
+    estimate = read_logic_estimate(logic_file or LOGIC_ESTIMATE)
+    logic = read_routed_logic(routed_file or LOGIC_ROUTED)
     values, notes = {}, []
 
     # CALIBRATION INTERVAL
@@ -125,9 +111,16 @@ def measure(folder, vdd, logic_file=None):
         notes.append(f"idd_cal_ma is not given, because only {completed} of the {len(STATES)} "
                      "calibration states stored a count and the loop did not run throughout")
     values["idd_analog_ma"] = analog
-    values["idd_logic_est_ma"] = logic
+    values["idd_logic_routed_ma"] = logic
+    values["idd_logic_est_ma"] = estimate
     values["cal_ns"] = (stop - start) * 1e9
     return values, notes
+
+
+def bring_up_to_date(folder):
+    """The routed sequencer and the unrouted estimate, built once for every bench that reads them."""
+    make("flow", Path(folder) / "flow_make.log")
+    make("logic-power", Path(folder) / "logic_power_make.log")
 
 
 def main():
@@ -140,6 +133,7 @@ def main():
             vdd = float(supply)
         except ValueError as error:
             raise MeasurementError(f"SIGNOFF_VDD '{supply}' is not a number") from error
+        bring_up_to_date(folder)
         values, notes = measure(folder, vdd)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -9,8 +9,8 @@ the second. Findings 13 to 17 come from the review of the plan's changes after t
 and findings 18 to 25 from the review "Design review: line, switch cells and first comparator".
 Findings 26 and 27 come from the first extractions of the drawn switch cells in the line, and
 their figures are from the extracted cells. Finding 32 comes from the review of the revised
-calibration loop and finding 33 from the review "Design review: drawn core and the loop at the
-corners". Only their sequencer parts are built so far. Every other figure quoted here is from the schematic.
+calibration loop, and findings 33 and 34 from the review "Design review: drawn core and the loop at the
+corners". Of finding 32 only the sequencer part is built so far. Every other figure quoted here is from the schematic.
 Each names its command in doc/design_notes.md or in the covering row. Where a covering row is still missed, its figure stands in signoff/pending.
 
 .. list-table::
@@ -283,3 +283,13 @@ Each names its command in doc/design_notes.md or in the covering row. Where a co
        sized from the slowest full-gate state at the slowest corner.
      - row ``sequencer_bench`` (a loop at 0.70 GHz completes, and a stopped loop drops cal exactly
        4096 cycles after its state began), planted fault ``seq_watchdog_2048``
+   * - 34
+     - The drawn through switch of the DPDT reads 12.24% over the schematic's Ron at ff_cold
+       against the 10% row, after three drawn variants. About 0.34 ohm of wiring, half of it in
+       contacts and vias, sits on a 2.79 ohm device, and each 0.01 ohm taken off costs 3 to 6 fF
+       at the node.
+     - misses an own row
+     - None that holds both Ron and the node. The row is marked out of reach with the three
+       drawn variants as its records, and stays printed as unmet at ff_cold.
+     - row ``ron_drawn`` in ``signoff run signoff/dpdt.toml`` (met at tt, ss_hot, ss_cold and
+       ff_hot)

@@ -42,7 +42,7 @@ module borlag_seq (
   logic                      start_previous;
   logic                      start_pending;
   logic                      start_edge;
-  logic   [COUNT_WIDTH-1:0]  bit_count[4];
+  logic   [COUNT_WIDTH:0]    bit_delay[4];  // count less reference, two's complement
 
   // DIVIDED-CLOCK DOMAIN
 
@@ -189,7 +189,7 @@ module borlag_seq (
       busy       <= 1'b0;
       done       <= 1'b0;
       error      <= 1'b0;
-      for (int i = 0; i < 4; i++) bit_count[i] <= '0;
+      for (int i = 0; i < 4; i++) bit_delay[i] <= '0;
     end else if (phase == IDLE) begin
       if (rest != REST_LAST) begin
         rest <= rest + 1'b1;
@@ -229,8 +229,11 @@ module borlag_seq (
         end
 
         STORE: begin
+          // The difference is taken here rather than at the readout, so that
+          // rd_sel reaches rd_data through a multiplexer alone within the
+          // port budgets.
           if (state == '0) reference <= count;
-          else bit_count[state-1] <= count;
+          else bit_delay[state-1] <= {1'b0, count} - {1'b0, reference};
 
           watchdog <= '0;
           if (state == LAST_STATE) begin
@@ -274,6 +277,6 @@ module borlag_seq (
 
   // READOUT
 
-  assign rd_data = 16'(bit_count[rd_sel]) - 16'(reference);
+  assign rd_data = 16'($signed(bit_delay[rd_sel]));
 
 endmodule

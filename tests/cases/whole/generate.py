@@ -13,6 +13,7 @@ STATE_PERIODS = 20  # divided periods from a state's start to its strobe
 IDLE_COUNT = 77  # what the count shows away from a strobe
 WATCHDOG = 2048 * CLOCK
 LOGIC_MA = 1.25
+ROUTED_MA = 2.5
 
 
 class Wave:
@@ -101,6 +102,8 @@ def main():
 
     (HERE / "power.txt").write_text(f"idd_logic_est_ma = {LOGIC_MA}\n")
     (HERE / "power_missing_line.txt").write_text("total_power_w = 1.5e-3\n")
+    (HERE / "routed_power.txt").write_text(f"idd_logic_routed_ma = {ROUTED_MA}\n")
+    (HERE / "routed_power_garbled.txt").write_text("idd_logic_routed_ma = 2.5 mA\n")
 
 
 if __name__ == "__main__":

@@ -331,6 +331,25 @@ run that showed it is named with each one.
 - Fix: a watchdog of 4096 cycles, a start taken on its rising edge, and a rest of 20 clk cycles
   with cal low after every calibration.
 
+### Readout at the port budgets
+- Failed: with the SDC of the flow (2.0 ns input and output budgets on the 5 ns clk), OpenSTA on
+  the unrouted netlist at the slow corner gave the path from rd_sel to rd_data about 3.4 ns
+  against the 1 ns left between the budgets.
+- Cause: rd_data was the selected bit count less the reference count, so a 16-bit subtraction sat
+  behind the rd_sel multiplexer in a port-to-port path.
+- Fix: each bit state stores its count less the reference as a 13-bit two's complement value when
+  it ends, and rd_data is the selected value sign-extended. rd_data reads the same once a
+  calibration is done, for 16 more flops. The routed sequencer then gives +0.10 ns on this path at
+  the slow corner (`make flow`), and the sequencer bench still gives no failure.
+
+### A Metal3 spacing fault at the die edge
+- Failed: the first detailed routes of the flow kept one Metal3 spacing violation between the clk
+  pin's net and VDD near the die edge through many repair passes.
+- Cause: the clock pin lies close to the supply ring, and the router needs its later passes to
+  move the wire.
+- Fix: none was needed, because the last pass cleared it and the routed count is zero. Detailed
+  routing then takes about 170 s of the flow's 4 minutes, so the flow runs on two threads.
+
 ## Model
 
 ### Repeated time points in the model loop

@@ -14,4 +14,4 @@ Every file in this folder except this note is written by `generate.py` (run `pyt
 | dead_loop | the divided clock never runs, so no count is stored and cal falls at the watchdog, 2048 bench-clock cycles after it rose |
 | stops_in_b2 | the divided clock stops after bit 1 has stored its count, and cal falls at the watchdog |
 
-The supply current is 20 mA outside calibration, 10 mA in its first half and 6 mA in its second, so the mean over the calibration is 8 mA. `power.txt` gives a logic estimate of 1.25 mA.
+The supply current is 20 mA outside calibration, 10 mA in its first half and 6 mA in its second, so the mean over the calibration is 8 mA. `power.txt` gives an unrouted logic estimate of 1.25 mA and `routed_power.txt` a routed logic current of 2.5 mA, which is the one added to the macro's.
