@@ -5,6 +5,8 @@ PYTHON ?= python3
 
 .PHONY: all sim test pytest signoff review clean
 
+# The OpenROAD flow (make flow) is left out, because the flow bench starts it during
+# signoff run beside the whole bench.
 all: cosim logic-power layout pex model seq
 
 # S-parameters of all 16 states at tt, with the plot

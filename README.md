@@ -46,7 +46,7 @@ signoff/borlag.toml BENCH --corner CORNER`.
 | Start-up to a settled oscillation | 20 ns max | 8.6 ns | 12.0 ns at ss_cold | loop |
 | Loop start-up with mismatch, 10 samples | 2 states | 2 in every sample | 2 in every sample | startup |
 | Calibration states completed by the whole circuit | 5 | 5 | tt only | whole |
-| Calibration current, macro plus logic estimate | 12 mA max | 8.40 mA | tt only | whole |
+| Calibration current, macro plus routed sequencer | 12 mA max | 9.57 mA | tt only | whole, flow |
 | Comparator delay change over 3 dB of input | 0.7 ps max | 4.28 ps (missed) | 16.7 ps at ss_hot | comparator |
 | Comparator delay change between loop frequencies | 0.5 ps max | 0.18 ps | 3.04 ps at ss_hot (missed) | comparator |
 | Static current at 125 C (stretch) | 5 uA max | 1.81 uA | 7.17 uA at ff (missed) | static |
@@ -54,10 +54,13 @@ signoff/borlag.toml BENCH --corner CORNER`.
 | Calibrated RMS delay error, 20 seeds (model periods) | 5 ps max | 1.37 to 3.01 ps | 5.0 to 21.8 ps at ss_hot, 5.22 ps at ss_cold (missed) | calibration |
 | Sequencer bench failures | 0 | 0 | tt only | seq_bench |
 | Unknown outputs after reset (Icarus) | 0 | 0 | tt only | seq_reset |
+| Routed sequencer setup and hold slack, 5% derate | 0 ns min | | +0.072 ns (slow), +0.114 ns (fast) | flow |
+| Routed sequencer routing violations | 0 | | 0 | flow |
 
-The calibration current adds an estimate of the sequencer's current (1.62 mA, from a Yosys
-netlist on the kit's cells and an OpenSTA power report, `make logic-power`) to the simulated
-macro current (6.78 mA). The loop runs at 1.20 GHz in the reference state and 0.96 GHz in the
+The calibration current adds the routed sequencer's current (2.79 mA, from the flow's netlist and
+parasitics at the calibration clock rates, with assumed activities, so it is an estimate) to the
+simulated macro current (6.78 mA). The unrouted estimate of `make logic-power` (1.65 mA) is
+printed beside it. The loop runs at 1.20 GHz in the reference state and 0.96 GHz in the
 bit-3 state at tt, slower than planned, because the comparator's delay is about 324 ps at tt and
 449 ps at ss_hot, and the drawn switch nodes add to the line's delay. The comparator bench still
 drives the comparator at the schematic line's loop periods at tt (982 and 775 ps). Other figures
@@ -136,8 +139,20 @@ to 2.32 ps at ff_cold, 1.07 to 2.78 ps at ff_hot, 2.83 to 5.22 ps at ss_cold and
 ss_hot, where one more seed's model loop does not settle on its comparator table. The bits are raw
 period differences with no per-bit correction yet. At tt they read 0.2 to 0.6 ps above their 3 GHz
 group delays, so calibrated states are further off than the 0.5 to 0.7 ps of uncalibrated 12.5 ps
-steps. The sequencer rows were run at tt by `signoff sim`, and the whole bench with the present
-sequencer gave 5 states and 8.40 mA (6.78 mA analog and 1.62 mA logic estimate).
+steps. The sequencer rows were run at tt by `signoff sim`.
+
+## Sequencer layout
+
+The sequencer goes through the kit's stock OpenROAD flow (`make flow`, configuration and
+constraints in `flow/seq/`) with clk at 5 ns and div_clk at 1.4 ns, repaired at the slow and fast
+Liberty corners together. The flow bench then times the routed netlist one corner at a time with
+its extracted parasitics and a 5% derate early and late. It gives 809 cells (15,152 um2) on a
+214.5 um square die, +0.072 ns of setup slack at the slow corner (the release of rst_n into the
+div_clk registers), +0.114 ns of hold slack at the fast corner, and no routing or antenna
+violation. The run takes about 4 minutes on two threads, and the flow bench starts it during
+`signoff run`, beside the whole bench, so that `make all` does not wait for it. The whole bench
+reads the routed current from the same run. The planted fault `seq_binary_block_counter` puts a
+plain binary block counter back, whose carry chain gives -0.044 ns at the slow corner.
 
 ## Drawn core
 
@@ -227,7 +242,7 @@ make sim
 
 Every test, as CI runs it (builds the co-simulation library, the logic current estimate, the two
 drawn cells and their merged netlists, runs pytest, then `signoff run` on every configuration in
-`signoff/`):
+`signoff/`, whose flow bench runs the OpenROAD flow):
 
 ```
 bash .ci/run
@@ -247,5 +262,7 @@ on two cores. The crossings are a review only, and sign-off stays on the five lo
 
 ## Documents
 
+- `doc/datasheet.md` describes the IP for its users, with its plots (`make datasheet-plots` from a
+  whole sign-off run) and the Touchstone views of all 16 codes (`make sim`, then `make touchstone`).
 - `doc/design_review.rst` holds the review findings, each with its fix and the run that covers it.
 - `doc/design_notes.md` holds the design failures met while building, with cause and fix.

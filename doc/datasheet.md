@@ -1,0 +1,217 @@
+# Borlag datasheet
+
+Borlag is a 4-bit true-time-delay hard macro for IHP SG13G2. It gives 0 to 187.5 ps of relative
+delay in 12.5 ps steps between 50 ohm ports over 0.5 to 6 GHz. The line is switched-path: an input
+SPDT, three DPDTs and an output SPDT pick, in each of four stages, a delay rail of CLC pi sections
+or a thru rail. At start-up the macro closes its own line into an oscillation loop through a
+comparator, and a sequencer turns the loop periods into stored bit delays.
+
+The DPDT and SPDT are drawn and are simulated from their extraction in every instance of the line.
+The comparator, divider, inductors and rails are simulated from their schematics, and the
+sequencer is RTL.
+
+## Pins
+
+The macro is the `borlag` cell.
+
+| Pin | Direction | Function |
+|---|---|---|
+| rf_in | RF | Port 1, 50 ohm |
+| rf_out | RF | Port 2, 50 ohm |
+| in_sel | input | Input SPDT. Low picks the 12.5 ps rail of stage 1 |
+| x1, x2, x3 | input | DPDTs between stages. High crosses the rails |
+| out_sel | input | Output SPDT. Low picks the 100 ps rail of stage 4 |
+| cal | input | High opens the RF path, terminates both line ends in 50 ohm and enables the comparator and divider |
+| div_clk | output | Loop frequency divided by 8 while cal is high |
+| vdd, vss | supply | 1.2 V nominal |
+
+For a code b (b3 to b0) the controls are in_sel = not b0, out_sel = not b3 and x_k = b(k-1) xor
+b(k). Bit k puts the 12.5 x 2^k ps rail of stage k + 1 in the path.
+
+The sequencer is `borlag_seq`. It drives the macro's controls from `code` while idle and steps the
+loop through the reference state and the four single-bit states during a calibration.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 200 MHz count clock |
+| rst_n | input | 1 | Asynchronous reset, active low |
+| start | input | 1 | A rising edge starts a calibration |
+| gate_short | input | 1 | Settle and gate of 8 divided cycles in place of 64 and 1024, sampled at start |
+| code | input | 4 | Delay code outside calibration |
+| div_clk | input | 1 | From the macro |
+| in_sel, out_sel, cal | output | 1 each | To the macro |
+| x | output | 3 | To the macro's x1 to x3 |
+| busy, done, error | output | 1 each | Calibration running, ended, stopped by the watchdog |
+| rd_sel | input | 2 | Bit to read |
+| rd_data | output | 16 | Count of the bit state less that of the reference state, two's complement |
+
+With the full gate one count of rd_data is 0.305 ps of bit delay (5 ns over 2 x 8 x 1024). When a
+state's loop stops, the calibration is ended 4096 clk cycles (20.5 us) after that state began, and
+error is set. Between two calibrations cal stays low for at least 20 clk cycles. `borlag_seq_cosim` packs the same ports into one input and
+one output vector for the whole-circuit bench and is not part of the product.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply (vdd) | 1.08 | 1.20 | 1.32 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Frequency | 0.5 | | 6 | GHz |
+| Count clock (clk) | | 200 | | MHz |
+
+Every row is judged at five corners. Passives take their worst-case models at the slow corners and
+their best-case models at the fast ones.
+
+| Corner | Devices | vdd | Temperature | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typical |
+| ss_hot | ss | 1.08 V | 125 C | wcs |
+| ss_cold | ss | 1.08 V | -40 C | wcs |
+| ff_cold | ff | 1.32 V | -40 C | bcs |
+| ff_hot | ff | 1.32 V | 125 C | bcs |
+
+## Results
+
+Every figure below comes from a clean-clone CI run (`bash .ci/run`, which runs `signoff run
+signoff/borlag.toml` on the whole configuration) of the commit that carries this page. Its verdict
+is OPEN, because the rows below that are not met stand on the pending list. The run column names the bench and what it simulates:
+
+- sparams, p1db, loop, startup, whole and static: transistors, with the extracted DPDT and SPDT in
+  every instance and the other blocks from their schematics.
+- comparator: the comparator's schematic between extracted SPDTs.
+- divider: the divider's schematic.
+- model: the Verilog-A line model, whose parameters come from block runs of the extracted cells,
+  against the transistor line.
+- calibration: the sequencer in Verilator on the model's loop periods, 20 seeds at each corner.
+- seq_bench and seq_reset: the sequencer's RTL in Verilator and in Icarus.
+
+Note that the run's own table prints every row as met or missed "on the schematic", because each
+bench keeps some blocks schematic. The decks of those runs list the DPDT and SPDT as extracted.
+
+| Row | Limit | tt | Worst other corner | Status | Run |
+|---|---|---|---|---|---|
+| Relative delay of state 15 at 3 GHz | 165 to 205 ps | 189.13 ps | 197.70 ps at ss_hot, 180.52 ps at ff_cold | met | sparams |
+| Non-monotonic steps at 3 GHz | 0 | 0 | 0 | met | sparams |
+| Reference-state insertion loss, 0.5 to 6 GHz | 6.5 dB max | 4.10 dB | 4.86 dB at ss_hot | met | sparams |
+| Input return loss, all states | 10 dB min | 13.05 dB | 11.88 dB at ss_hot | met | sparams |
+| Output return loss, all states | 10 dB min | 13.15 dB | 11.87 dB at ss_hot | met | sparams |
+| Input P1dB at 2.4 GHz, reference state | -3 dBm min | 9.84 dBm | 6.67 dBm at ff_hot | met | p1db |
+| Input P1dB at 2.4 GHz, state 15 | -3 dBm min | 9.71 dBm | 6.06 dBm at ff_hot | met | p1db |
+| Bit delay from the loop against group delay | 2 ps max | 0.69 ps | 9.07 ps at ss_hot, 4.49 ps at ss_cold | missed at ss_hot and ss_cold | loop |
+| States that oscillate and divide by exactly 8 | 5 | 5 | 5 | met | loop |
+| Start-up to a settled oscillation | 20 ns max | 8.59 ns | 12.04 ns at ss_cold | met | loop |
+| Loop start-up with mismatch, 10 samples | 2 states | 2 in every sample | 2 in every sample | met | startup |
+| Calibration states completed by the whole circuit | 5 | 5 | tt only | met | whole |
+| Calibration current, macro and routed sequencer | 12 mA max | 9.57 mA | tt only | met | whole and flow |
+| Calibrated RMS delay error, 20 seeds | 5 ps max | 1.37 to 3.01 ps | 4.99 to 21.76 ps at ss_hot (19 seeds), 2.83 to 5.22 ps at ss_cold | missed at ss_hot and ss_cold, one ss_hot seed without a figure | calibration |
+| Model against transistors, state-15 group delay at 3 GHz | 3 ps max | 1.23 ps | 2.06 ps at ff_cold | met | model |
+| Comparator delay change over 3 dB of input | 0.7 ps max | 4.28 ps | 16.72 ps at ss_hot | missed at every corner | comparator |
+| Comparator delay change between loop frequencies | 0.5 ps max | 0.18 ps | 3.04 ps at ss_hot, 1.93 ps at ss_cold | missed at ss_hot and ss_cold | comparator |
+| Divider alone divides 6 GHz by exactly 8 | 1 | 1 | 0 at ss_hot and ss_cold | missed at ss_hot and ss_cold | divider |
+| Sequencer bench failures | 0 | 0 | tt only | met | seq_bench |
+| Unknown outputs after reset | 0 | 0 | no corner | met | seq_reset |
+| Routed sequencer setup and hold slack | 0 ns min | | +0.072 ns (slow) and +0.114 ns (fast) | met | flow |
+| Routed sequencer routing violations | 0 | | 0 | met | flow |
+| RMS amplitude error across states (stretch) | 1.2 dB max | 0.82 dB | 0.87 dB at ss_cold | met | sparams |
+| Static current at 125 C (stretch) | 5 uA max | 1.81 uA | 7.17 uA at ff_cold and ff_hot | missed | static |
+
+The drawn cells have their own configurations, run in the same CI job (`signoff run
+signoff/dpdt.toml` and `signoff run signoff/spdt.toml`). Both pass DRC and LVS. The on-resistance
+of a series switch through its drawn wiring must be within 10% of the schematic's. The SPDT meets
+it at every corner (+8.38% at ff_cold, the worst), and the DPDT misses it at ff_cold (+12.24%).
+
+### Rows not met
+
+Each row below but the stretch row stands on the pending list with its figures.
+
+- Bit delay from the loop at the slow corners. The comparator's delay there (about 440 ps) follows
+  the amplitude and edge of the sense signal, so the longer states read every bit 5 to 9% long.
+- Calibrated RMS delay error at ss_hot and ss_cold. The bits are raw period differences with no
+  per-bit correction. At ss_hot one seed's model loop does not settle on the comparator's table,
+  so that seed gives no figure and the run judges the row as an error.
+- Comparator delay change over 3 dB of input, at every corner, and between loop frequencies at the
+  slow corners. The comparator's first stages are not limiting at the sense swing.
+- Divider at 6 GHz at the slow corners. It divides correctly up to 5 GHz there, and the loops at
+  those corners run below 1 GHz.
+- DPDT on-resistance through its wiring at ff_cold, where about 0.34 ohm of wiring sits on a
+  2.79 ohm device. Three drawn variants missed it, so the row is marked out of reach and stays
+  printed as unmet.
+- Static current at 125 C at the ff corners (stretch, gates nothing).
+
+## Delay and loss
+
+All 16 codes at tt, extracted switch cells. The loss limit applies to code 0 alone. Longer codes
+reach 6.81 dB at 6 GHz.
+
+![Relative group delay of all codes at tt](img/relative_delay_tt.png)
+
+![Insertion loss and worst-case return loss at tt](img/loss_tt.png)
+
+## Delay error before and after calibration
+
+The solid lines compare each code's group delay, relative to code 0, with ideal 12.5 ps steps. The
+dashed lines compare the calibrated state delay with the same group delay. The calibrated delay of
+a code is the sum of the stored delays of its set bits, read from sample 1 of the calibration bench
+at the same corner. Both are RMS over the 16 codes at each frequency.
+
+Note that the two halves come from different runs. The stored bits come from the sequencer running
+on the model's loop periods, and the group delay comes from the transistor line of the sparams
+bench. The calibration bench's own figure compares the same bits with the model's group delay at
+3 GHz (1.99 ps at tt in sample 1). Against the transistor line at 3 GHz the plot reads 1.41 ps
+calibrated and 1.36 ps uncalibrated at tt, and 0.86 and 4.12 ps at ff_cold. At ss_hot the
+calibration makes the error larger (8.23 against 6.24 ps), because the stored bits read long there.
+
+![RMS delay error over the band at each corner](img/delay_error.png)
+
+## Calibration loop
+
+The loop at tt, from the transistor loop bench. loop_clk is the comparator's output and div_clk the
+divider's. The table gives each bit from half the change of the loop period against the group
+delay of the same bit at that state's loop frequency.
+
+![Loop waveforms and bit table at tt](img/loop_tt.png)
+
+## Sequencer layout
+
+The sequencer is placed and routed by the kit's stock OpenROAD flow (`make flow`). The flow
+repairs timing at the slow and fast Liberty corners together, and the figures below are timed one
+corner at a time on the routed netlist and its extracted parasitics, with a 5% derate early and
+late. clk is constrained at 5 ns and div_clk at 1.4 ns, the fastest divided loop.
+
+| Figure | Value |
+|---|---|
+| Standard cells (fill excluded) | 809 |
+| Cell area | 15,152 um2 |
+| Die | 214.5 um x 214.5 um, floorplanned for 40% core utilisation |
+| Setup slack, slow and fast | +0.072 ns and +0.624 ns |
+| Hold slack, slow and fast | +0.183 ns and +0.114 ns |
+| Routing and antenna violations | 0 and 0 |
+| Current at the calibration clock rates, routed | 2.79 mA |
+| Current at the same rates, unrouted estimate | 1.65 mA |
+
+The worst setup path is the release of rst_n into the div_clk registers, which must arrive within
+one div_clk period after its 2 ns input budget. The routed current is taken at the typical corner
+with clk at 200 MHz and div_clk at 148 MHz (the tt reference loop of 846.8 ps divided by 8), with
+every net making 0.1 transitions a cycle and the control inputs static. It is an estimate, because
+the activity is assumed and not taken from a simulation. The calibration current row adds it to
+the macro's simulated 6.78 mA.
+
+## Making the plots and Touchstone views
+
+The four plots above are made from the folder of a whole sign-off run. The target reads every
+input before it writes a plot and fails on a missing or unreadable one.
+
+```
+make datasheet-plots RUN=build/signoff/borlag
+```
+
+The Touchstone views are one two-port file per code on a 50 ohm reference, written by scikit-rf
+into `build/touchstone` (for example `borlag_code07_tt.s2p`). The default input is the tt sparams
+run of `make sim`. Each file's header names the code, the rails and control levels it selects, the
+corner, whether the DPDT and SPDT were extracted and the run folder.
+
+```
+make sim
+make touchstone
+make touchstone TOUCHSTONE_RUN=build/signoff/borlag/spec/sparams/ss_hot
+```
