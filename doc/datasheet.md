@@ -132,7 +132,8 @@ Each row below but the stretch row stands on the pending list with its figures.
 - Comparator delay change over 3 dB of input, at every corner, and between loop frequencies at the
   slow corners. The comparator's first stages are not limiting at the sense swing.
 - Divider at 6 GHz at the slow corners. It divides correctly up to 5 GHz there, and the loops at
-  those corners run below 1 GHz.
+  those corners run below 1 GHz. Three first stages were tried, and the row is marked out of reach
+  for CMOS at 1.08 V.
 - DPDT on-resistance through its wiring at ff_cold, where about 0.34 ohm of wiring sits on a
   2.79 ohm device. Three drawn variants missed it, so the row is marked out of reach and stays
   printed as unmet.

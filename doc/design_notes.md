@@ -277,6 +277,21 @@ run that showed it is named with each one.
   in use. Passing at 6 GHz at ss needs a faster first divide-by-2 (an extended TSPC or a current-mode
   stage with a stronger local clock buffer).
 
+### First stage as a latch pair
+- Failed: a static master-slave pair with transmission-gate latches and a C2MOS master-slave
+  pair, each clocked by two local inverters after the NAND gate, did not divide at 6 GHz at
+  ss_hot or ss_cold. The C2MOS pair divides by exactly eight up to 3.5 GHz at both slow corners
+  and at 6 GHz at tt (0.55 mA), and the transmission-gate pair fails at 3.5 GHz (copies of the
+  divider deck at 3.5 to 6 GHz).
+- Cause: a loaded inverter takes about 37 ps at ss_hot. The transmission-gate loop needs five
+  such delays in a 167 ps period, and in the C2MOS pair the second clock phase trails the first
+  by one inverter, nearly half of the 83 ps half period. A complement taken through a matched
+  pass gate cut the skew to 15 to 20 ps, but loaded the NAND output until the local clocks
+  swung only 0.2 to 0.9 V.
+- Fix: none. The TSPC first stage stays, at 5 GHz at the slow corners, and the row is marked out
+  of reach with its three attempts. A current-mode first divide-by-2 with its own bias and a CMOS
+  level restore is the route left, at about 0.5 mA more in the calibration current.
+
 ## Benches
 
 ### Divider figures lost between runs
