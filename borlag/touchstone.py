@@ -4,6 +4,7 @@ from pathlib import Path
 
 from borlag import sparams
 from borlag.data import MeasurementError
+from borlag.model import decode
 
 RAIL_PS = (12.5, 25, 50, 100)
 CELLS = ("dpdt", "spdt")
@@ -51,14 +52,6 @@ def switch_views(folder):
 
 # HEADER
 
-def controls(code):
-    bits = [code >> k & 1 for k in range(4)]
-    levels = {"in_sel": 1 - bits[0], "out_sel": 1 - bits[3]}
-    for k in range(1, 4):
-        levels[f"x{k}"] = bits[k - 1] ^ bits[k]
-    return levels
-
-
 def rails(code):
     delays = [f"{RAIL_PS[k]:g} ps" for k in range(4) if code >> k & 1]
     thru = [str(k + 1) for k in range(4) if not code >> k & 1]
@@ -71,7 +64,7 @@ def rails(code):
 
 
 def header(code, corner, conditions, views, folder):
-    levels = ", ".join(f"{name}={value}" for name, value in controls(code).items())
+    levels = ", ".join(f"{name}={value}" for name, value in decode(code).items())
     if len(set(views.values())) == 1:
         cells = f"{views[CELLS[0]]} " + " and ".join(cell.upper() for cell in CELLS)
     else:

@@ -89,7 +89,7 @@ def test_schematic_cells_are_named_as_such(tmp_path, cases):
     (15, {"in_sel": 0, "out_sel": 0, "x1": 0, "x2": 0, "x3": 0}),
 ])
 def test_controls_decode(code, levels):
-    assert touchstone.controls(code) == levels
+    assert touchstone.decode(code) == levels
 
 
 def test_rails_of_codes():
