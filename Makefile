@@ -18,10 +18,19 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run, and the target fails after the last if any of them failed.
+# The drawn cells' configurations take under a minute, so they run beside the main one
+# into logs of their own, which are printed once it ends.
+CELL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 signoff: all
-	@status=0; for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
-		$(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CELL_CONFIGS); do \
+		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CELL_CONFIGS); do echo; cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 test: all pytest signoff
 

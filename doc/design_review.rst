@@ -64,7 +64,7 @@ Each names its command in doc/design_notes.md or in the covering row. Where a co
      - The loop budget reaches 5.5 GHz, div_clk is constrained at 1.4 ns, and the window counter is
        a 2-bit prescaler ahead of a registered terminal count.
      - loop row ``function_corners`` at ff_cold, own row ``divider_6ghz`` and ``make review-divider``,
-       and row ``flow_setup_slack`` (+0.072 ns at the slow corner on the routed sequencer)
+       and row ``flow_setup_slack`` (+0.094 ns at the slow corner on the routed sequencer)
    * - 7
      - A loop that never starts stops div_clk, so the settle never ends and cal stays high with both
        series switches off. A 1 mA drive gave 6 mV at the sense node against 3 to 5 mV of offset.
@@ -235,8 +235,8 @@ Each names its command in doc/design_notes.md or in the covering row. Where a co
      - fails a row
      - The LFSR block counter of finding 17. OpenSTA on the unrouted Yosys netlist at the slow
        corner with a 5% derate gives +0.23 ns, against -0.99 ns for the binary counter by the
-       same method. The routed sequencer gives +0.13 ns on its worst div_clk register path at the
-       slow corner, and the binary counter -0.044 ns.
+       same method. The routed sequencer gives +0.10 ns on its worst div_clk register path at the
+       slow corner, and the binary counter -0.040 ns.
      - rows ``flow_setup_slack`` and ``flow_hold_slack`` (``make flow``, timed one corner at a
        time), planted fault ``seq_binary_block_counter``
    * - 25

@@ -2,7 +2,7 @@ FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/borlag_seq/base
 FLOW_REPORTS := $(FLOW_WORK)/reports/ihp-sg13g2/borlag_seq/base
 FLOW_INPUTS := rtl/borlag_seq.sv flow/seq/config.mk flow/seq/borlag_seq.sdc flow/seq/post_cts.tcl \
-	flow/seq/make_tracks.tcl flow/seq/fastroute.tcl
+	flow/seq/make_tracks.tcl flow/seq/fastroute.tcl flow/seq/io.tcl
 FLOW_THREADS := 2
 ORFS := $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/seq/config.mk \
 	WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$(FLOW_THREADS)

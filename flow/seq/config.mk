@@ -19,6 +19,7 @@ export FAST_LIB_FILES = $(SEQ_LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export LIB_FILES = $(SLOW_LIB_FILES)
 
 # FLOORPLAN AND PLACEMENT
+export IO_CONSTRAINTS = $(SEQ_FLOW_DIR)/io.tcl
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 

@@ -46,7 +46,7 @@ signoff/borlag.toml BENCH --corner CORNER`.
 | Start-up to a settled oscillation | 20 ns max | 8.6 ns | 12.0 ns at ss_cold | loop |
 | Loop start-up with mismatch, 10 samples | 2 states | 2 in every sample | 2 in every sample | startup |
 | Calibration states completed by the whole circuit | 5 | 5 | tt only | whole |
-| Calibration current, macro plus routed sequencer | 12 mA max | 9.57 mA | tt only | whole, flow |
+| Calibration current, macro plus routed sequencer | 12 mA max | 9.68 mA | tt only | whole, flow |
 | Comparator delay change over 3 dB of input | 0.7 ps max | 4.28 ps (missed) | 16.7 ps at ss_hot | comparator |
 | Comparator delay change between loop frequencies | 0.5 ps max | 0.18 ps | 3.04 ps at ss_hot (missed) | comparator |
 | Static current at 125 C (stretch) | 5 uA max | 1.81 uA | 7.17 uA at ff (missed) | static |
@@ -54,10 +54,10 @@ signoff/borlag.toml BENCH --corner CORNER`.
 | Calibrated RMS delay error, 20 seeds (model periods) | 5 ps max | 1.37 to 3.01 ps | 5.0 to 21.8 ps at ss_hot, 5.22 ps at ss_cold (missed) | calibration |
 | Sequencer bench failures | 0 | 0 | tt only | seq_bench |
 | Unknown outputs after reset (Icarus) | 0 | 0 | tt only | seq_reset |
-| Routed sequencer setup and hold slack, 5% derate | 0 ns min | | +0.072 ns (slow), +0.114 ns (fast) | flow |
+| Routed sequencer setup and hold slack, 5% derate | 0 ns min | | +0.094 ns (slow), +0.108 ns (fast) | flow |
 | Routed sequencer routing violations | 0 | | 0 | flow |
 
-The calibration current adds the routed sequencer's current (2.79 mA, from the flow's netlist and
+The calibration current adds the routed sequencer's current (2.90 mA, from the flow's netlist and
 parasitics at the calibration clock rates, with assumed activities, so it is an estimate) to the
 simulated macro current (6.78 mA). The unrouted estimate of `make logic-power` (1.65 mA) is
 printed beside it. The loop runs at 1.20 GHz in the reference state and 0.96 GHz in the
@@ -146,13 +146,14 @@ steps. The sequencer rows were run at tt by `signoff sim`.
 The sequencer goes through the kit's stock OpenROAD flow (`make flow`, configuration and
 constraints in `flow/seq/`) with clk at 5 ns and div_clk at 1.4 ns, repaired at the slow and fast
 Liberty corners together. The flow bench then times the routed netlist one corner at a time with
-its extracted parasitics and a 5% derate early and late. It gives 809 cells (15,152 um2) on a
-214.5 um square die, +0.072 ns of setup slack at the slow corner (the release of rst_n into the
-div_clk registers), +0.114 ns of hold slack at the fast corner, and no routing or antenna
-violation. The run takes about 4 minutes on two threads, and the flow bench starts it during
+its extracted parasitics and a 5% derate early and late. The line's controls and div_clk leave on the edge that faces the macro, and the
+controller's pins at the top. It gives 798 cells (15,323 um2) on a 214.5 um square die, +0.094 ns
+of setup slack at the slow corner (rd_sel to rd_data, with +0.10 ns on the worst div_clk register
+path), +0.108 ns of hold slack at the fast corner, and no routing or antenna violation. The run
+takes about 2.5 minutes on two threads, and the flow bench starts it during
 `signoff run`, beside the whole bench, so that `make all` does not wait for it. The whole bench
 reads the routed current from the same run. The planted fault `seq_binary_block_counter` puts a
-plain binary block counter back, whose carry chain gives -0.044 ns at the slow corner.
+plain binary block counter back, whose carry chain gives -0.040 ns at the slow corner.
 
 ## Drawn core
 

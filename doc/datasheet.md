@@ -102,7 +102,7 @@ bench keeps some blocks schematic. The decks of those runs list the DPDT and SPD
 | Start-up to a settled oscillation | 20 ns max | 8.59 ns | 12.04 ns at ss_cold | met | loop |
 | Loop start-up with mismatch, 10 samples | 2 states | 2 in every sample | 2 in every sample | met | startup |
 | Calibration states completed by the whole circuit | 5 | 5 | tt only | met | whole |
-| Calibration current, macro and routed sequencer | 12 mA max | 9.57 mA | tt only | met | whole and flow |
+| Calibration current, macro and routed sequencer | 12 mA max | 9.68 mA | tt only | met | whole and flow |
 | Calibrated RMS delay error, 20 seeds | 5 ps max | 1.37 to 3.01 ps | 4.99 to 21.76 ps at ss_hot (19 seeds), 2.83 to 5.22 ps at ss_cold | missed at ss_hot and ss_cold, one ss_hot seed without a figure | calibration |
 | Model against transistors, state-15 group delay at 3 GHz | 3 ps max | 1.23 ps | 2.06 ps at ff_cold | met | model |
 | Comparator delay change over 3 dB of input | 0.7 ps max | 4.28 ps | 16.72 ps at ss_hot | missed at every corner | comparator |
@@ -110,7 +110,7 @@ bench keeps some blocks schematic. The decks of those runs list the DPDT and SPD
 | Divider alone divides 6 GHz by exactly 8 | 1 | 1 | 0 at ss_hot and ss_cold | missed at ss_hot and ss_cold | divider |
 | Sequencer bench failures | 0 | 0 | tt only | met | seq_bench |
 | Unknown outputs after reset | 0 | 0 | no corner | met | seq_reset |
-| Routed sequencer setup and hold slack | 0 ns min | | +0.072 ns (slow) and +0.114 ns (fast) | met | flow |
+| Routed sequencer setup and hold slack | 0 ns min | | +0.094 ns (slow) and +0.108 ns (fast) | met | flow |
 | Routed sequencer routing violations | 0 | | 0 | met | flow |
 | RMS amplitude error across states (stretch) | 1.2 dB max | 0.82 dB | 0.87 dB at ss_cold | met | sparams |
 | Static current at 125 C (stretch) | 5 uA max | 1.81 uA | 7.17 uA at ff_cold and ff_hot | missed | static |
@@ -181,17 +181,18 @@ late. clk is constrained at 5 ns and div_clk at 1.4 ns, the fastest divided loop
 
 | Figure | Value |
 |---|---|
-| Standard cells (fill excluded) | 809 |
-| Cell area | 15,152 um2 |
+| Standard cells (fill excluded) | 798 |
+| Cell area | 15,323 um2 |
 | Die | 214.5 um x 214.5 um, floorplanned for 40% core utilisation |
-| Setup slack, slow and fast | +0.072 ns and +0.624 ns |
-| Hold slack, slow and fast | +0.183 ns and +0.114 ns |
+| Setup slack, slow and fast | +0.094 ns and +0.618 ns |
+| Hold slack, slow and fast | +0.207 ns and +0.108 ns |
 | Routing and antenna violations | 0 and 0 |
-| Current at the calibration clock rates, routed | 2.79 mA |
+| Current at the calibration clock rates, routed | 2.90 mA |
 | Current at the same rates, unrouted estimate | 1.65 mA |
 
-The worst setup path is the release of rst_n into the div_clk registers, which must arrive within
-one div_clk period after its 2 ns input budget. The routed current is taken at the typical corner
+The line's controls and div_clk leave on the left edge, which faces the macro, and the
+controller's pins at the top. The worst setup path is the port path from rd_sel to rd_data, and
+the worst div_clk register path has +0.10 ns at the slow corner. The routed current is taken at the typical corner
 with clk at 200 MHz and div_clk at 148 MHz (the tt reference loop of 846.8 ps divided by 8), with
 every net making 0.1 transitions a cycle and the control inputs static. It is an estimate, because
 the activity is assumed and not taken from a simulation. The calibration current row adds it to

@@ -354,16 +354,19 @@ run that showed it is named with each one.
   behind the rd_sel multiplexer in a port-to-port path.
 - Fix: each bit state stores its count less the reference as a 13-bit two's complement value when
   it ends, and rd_data is the selected value sign-extended. rd_data reads the same once a
-  calibration is done, for 16 more flops. The routed sequencer then gives +0.10 ns on this path at
+  calibration is done, for 16 more flops. The routed sequencer then gives +0.094 ns on this path at
   the slow corner (`make flow`), and the sequencer bench still gives no failure.
 
 ### A Metal3 spacing fault at the die edge
-- Failed: the first detailed routes of the flow kept one Metal3 spacing violation between the clk
-  pin's net and VDD near the die edge through many repair passes.
-- Cause: the clock pin lies close to the supply ring, and the router needs its later passes to
-  move the wire.
-- Fix: none was needed, because the last pass cleared it and the routed count is zero. Detailed
-  routing then takes about 170 s of the flow's 4 minutes, so the flow runs on two threads.
+- Failed: the detailed routes of the flow kept one Metal3 spacing violation between the clk pin's
+  net and VDD on the right edge through many repair passes. The last pass cleared it, but detailed
+  routing took 148 s of the flow's 4 minutes in a clean-clone CI run.
+- Cause: the pin placer put clk on Metal3 on the right edge, beside a VDD strap, where the router
+  needs its later passes to move the wire.
+- Fix: the pins are given sides (`flow/seq/io.tcl`). The line's controls and div_clk face the
+  macro on the left edge and the controller's pins leave at the top on Metal2. The flow then took
+  2.4 minutes on two threads with no violation after the first passes, and the slack and the
+  planted fault's figure moved by a few ps (`make flow`).
 
 ## Model
 
