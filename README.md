@@ -66,9 +66,13 @@ bit-3 state at tt, slower than planned, because the comparator's delay is about 
 drives the comparator at the schematic line's loop periods at tt (982 and 775 ps). Other figures
 of the sparams bench at tt: RMS delay error against 12.5 ps steps 1.36 ps, and worst departure of
 any state from its 3 GHz delay over 0.5 to 6 GHz 12.65 ps. The loop and start-up figures come
-from 70 ns and 20 ns runs of the present comparator. The clean-clone CI run with the model,
-calibration and sequencer benches took 27.6 minutes on eight cores and 160 CPU minutes, and gave
-every model, calibration and sequencer figure of this page again.
+from 70 ns and 20 ns runs of the present comparator. A clean-clone CI run with the routed
+sequencer (commit 580b57b) passed with every figure of this page. It took 37.8 minutes on eight
+cores and 228 CPU minutes, over the 30 minutes and 180 CPU minutes that CI aims at. The same
+whole-bench deck ran 24 minutes in it against 17 minutes in the run of the commit before the pin
+sides (31.2 minutes and 185 CPU minutes in all), so the machine's speed moved between the two. In
+both, the whole bench starts only after the 100 calibration runs, about 13 minutes into the
+configuration, and is the long pole.
 
 The startup bench also opens the loop in each sample's run and feeds a 30 mV, 8 ns triangle to
 the comparator, whose offset is the mean first-pair gate differential at its output's up and down
