@@ -71,7 +71,7 @@ sequencer (commit 580b57b) passed with every figure of this page. It took 37.8 m
 cores and 228 CPU minutes, over the 30 minutes and 180 CPU minutes that CI aims at. The same
 whole-bench deck ran 24 minutes in it against 17 minutes in the run of the commit before the pin
 sides (31.2 minutes and 185 CPU minutes in all), so the machine's speed moved between the two. In
-both, the whole bench starts only after the 100 calibration runs, about 13 minutes into the
+both, the whole bench starts only after the 100 calibration runs, 11 and 13 minutes into the
 configuration, and is the long pole.
 
 The startup bench also opens the loop in each sample's run and feeds a 30 mV, 8 ns triangle to
