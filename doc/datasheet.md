@@ -172,6 +172,19 @@ delay of the same bit at that state's loop frequency.
 
 ![Loop waveforms and bit table at tt](img/loop_tt.png)
 
+## Drawn cells
+
+The DPDT and SPDT are drawn in Magic and pass DRC and LVS in their own configurations
+(`signoff run signoff/dpdt.toml` and `signoff run signoff/spdt.toml`, in the same CI job). Their
+areas are 3590 um2 (DPDT) and 5832 um2 (SPDT), and their whole wiring is 342 fF and 625 fF. In the
+line's capacitance-only extraction their nodes read 410 fF (DPDT) and 528 fF (SPDT) at tt
+(`signoff sim signoff/borlag.toml switch --corner tt`), the values that the inductors are sized
+from. The plots are drawn from the GDS that `make layout` writes.
+
+| DPDT | SPDT |
+|---|---|
+| ![DPDT layout](img/dpdt_layout.png) | ![SPDT layout](img/spdt_layout.png) |
+
 ## Sequencer layout
 
 The sequencer is placed and routed by the kit's stock OpenROAD flow (`make flow`). The flow
@@ -200,12 +213,14 @@ the macro's simulated 6.78 mA.
 
 ## Making the plots and Touchstone views
 
-The four plots above are made from the folder of a whole sign-off run. The target reads every
-input before it writes a plot and fails on a missing or unreadable one.
+The plots of delay, loss, delay error and the loop are made from the folder of a whole sign-off
+run. The target reads every input before it writes a plot and fails on a missing or unreadable one.
 
 ```
 make datasheet-plots RUN=build/signoff/borlag
 ```
+
+The two layout plots are made from the drawn cells' GDS by `make layout-png`.
 
 The Touchstone views are one two-port file per code on a 50 ohm reference, written by scikit-rf
 into `build/touchstone` (for example `borlag_code07_tt.s2p`). The default input is the tt sparams
