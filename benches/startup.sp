@@ -79,13 +79,20 @@ set gate_b = xcomp.g2
 
 save loop_clk cal $gate_a $gate_b
 
+* TOLERANCE
+* reset reads the deck's options again, so the relative tolerance is set after each reset.
+* Against 1e-4 with a 4 ps step limit, 1e-3 with an 8 ps limit moved the first edges by 0.3 ps
+* and the offsets by 0.004 mV in samples 1 and 2 at tt, and halved the run
+* (signoff sim signoff/borlag.toml startup --corner tt --samples 2).
+
 * START-UP
 * The reference and bit-3 states have the largest and smallest sense amplitudes.
 let code = 0
 foreach state ref b3
   alterparam code = $&code
   reset
-  tran 2p 20n 0 4p
+  option reltol=1e-3
+  tran 2p 20n 0 8p
   wrdata start_{$state}.dat v(loop_clk) v(cal)
   let code = code + 8
 end
@@ -99,6 +106,7 @@ alterparam rloop = 1T
 alterparam rfeed = 50
 alterparam tri_mv = 30
 reset
+option reltol=1e-3
 tran 2p 11n 0 10p
 wrdata offset.dat v(loop_clk) v($gate_a) v($gate_b) v(cal)
 .endc
