@@ -68,16 +68,23 @@ of the sparams bench at tt: RMS delay error against 12.5 ps steps 1.36 ps, and w
 any state from its 3 GHz delay over 0.5 to 6 GHz 12.65 ps. The loop and start-up figures come
 from 70 ns and 20 ns runs of the present comparator. A clean-clone CI run with the routed
 sequencer (commit 580b57b) passed with every figure of this page. It took 37.8 minutes on eight
-cores and 228 CPU minutes, over the 30 minutes and 180 CPU minutes that CI aims at. The same
-whole-bench deck ran 24 minutes in it against 17 minutes in the run of the commit before the pin
-sides (31.2 minutes and 185 CPU minutes in all), so the machine's speed moved between the two. In
-both, the whole bench starts only after the 100 calibration runs, 11 and 13 minutes into the
-configuration, and is the long pole.
+cores and 228 CPU minutes, over the 30 minutes and 180 CPU minutes that CI aims at, because the
+whole bench starts only after the 100 calibration runs and is the long pole. Two benches were
+then run at looser tolerances where their figures allow it. The whole bench judges counts of whole
+5 ns clock cycles and a mean current, and at a relative tolerance of 3e-3 (1e-3 before) its tt run
+took 9.5 minutes instead of 17, with the divided periods 0.15% longer and the current the same to
+four digits (`signoff sim signoff/borlag.toml whole --corner tt`). A clean-clone CI run with that
+change (commit c48c7f5) passed with the same figures in 28.2 minutes and 205 CPU minutes; its whole
+bench started 13.9 minutes in and ran 12.1 minutes. The start-up bench then went from 1e-4 to 1e-3
+with an 8 ps step limit instead of 4 ps, which halved its runs and moved the first edges by 0.3 ps
+and the offsets by 0.004 mV in samples 1 and 2 at tt
+(`signoff sim signoff/borlag.toml startup --corner tt --samples 2`).
 
 The startup bench also opens the loop in each sample's run and feeds a 30 mV, 8 ns triangle to
 the comparator, whose offset is the mean first-pair gate differential at its output's up and down
 trips. The table gives the offsets and the time from the cal edge to the first full-swing edge
-over the ten samples at each corner of the same run.
+over the ten samples at each corner of the clean-clone runs of commits 580b57b and c48c7f5, which
+gave the same table.
 
 | Corner | Offset | Negative and positive samples | First edge, reference | First edge, bit 3 | Samples that start both states |
 |---|---|---|---|---|---|
