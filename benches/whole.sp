@@ -79,7 +79,7 @@ Cc0 c0 0 1f
 set num_threads=1
 
 * The counts are whole 5 ns cycles of the bench clock, judged to within one count, so they need
-* edges to within a few ps, not the 1e-4 tolerance of the line benches. Against 1e-3, a tolerance
+* edges far less exact than the 1e-4 tolerance of the line benches gives. Against 1e-3, a tolerance
 * of 3e-3 lengthened the divided periods by 0.15% and left the calibration current within
 * 0.001% at tt, and cut the run from about 17 to 9.5 minutes (signoff sim whole --corner tt).
 * A transient tolerance factor of 20 left the run unchanged.
