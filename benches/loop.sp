@@ -48,7 +48,7 @@ Xx32 x3 x3_n vlogic 0 sg13g2_inv_2
 
 .control
 set num_threads=1
-save xdut.loop_clk div_clk cal rf_out i(Vdd)
+save xdut.loop_clk div_clk cal rf_out i(Vdd) xdut.ta_out xdut.tb_out xdut.ta_in xdut.tb_in
 
 * LOOP, EACH STATE
 * Codes 0, 1, 2, 4 and 8 are the reference and the four single-bit states.
@@ -65,6 +65,7 @@ foreach state ref b0 b1 b2 b3
 * than 0.03 ps, and runs in 60% of the time.
   tran 1p 70n 0 3p
   wrdata loop_{$state}.dat v(xdut.loop_clk) v(div_clk) v(cal)
+  wrdata ends_{$state}.dat v(xdut.ta_out) v(xdut.tb_out) v(xdut.ta_in) v(xdut.tb_in)
   let index = index + 1
 end
 

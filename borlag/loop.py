@@ -3,9 +3,11 @@ from pathlib import Path
 import numpy as np
 
 from borlag.data import MeasurementError, read_vectors
+from borlag.model import crossings, delays, mean_over, read_waveforms, swing, window
 from borlag.sparams import delay_at
 
 STATES = ("ref", "b0", "b1", "b2", "b3")
+CODES = {"ref": 0, "b0": 1, "b1": 2, "b2": 4, "b3": 8}
 DIVISION = 8
 SETTLED = 0.02  # a period within 2% of the final one counts as settled
 LEAST_DIVIDED = 4  # divided periods needed to call the ratio exact
@@ -77,8 +79,49 @@ def read_loop(path, vdd):
     time, (clock, divided, cal) = read_vectors(path, 3)
     start, clock_edges = clock_after_cal(path, time, clock, cal, vdd)
     period, settled_at = settled_period(clock_edges)
-    return {"period": period, "startup": settled_at - start,
+    half = len(clock_edges) // 2
+    return {"period": period, "startup": settled_at - start, "window": (clock_edges[half], clock_edges[-1]),
             "divides": divides_exactly(clock_edges, rising_edges(time, divided, vdd), settled_at)}
+
+
+def active_ends(state):
+    """Sensed and driven arms of a state: out_sel = not b3 picks the sense, in_sel = not b0 the drive."""
+    code = CODES[state]
+    return ("a" if code & 8 else "b"), ("a" if code & 1 else "b")
+
+
+def edge_times(time, value, rising):
+    """Mean 20 to 80% time of the edges of one direction."""
+    low, high = np.min(value), np.max(value)
+    level20, level80 = low + 0.2 * (high - low), low + 0.8 * (high - low)
+    first, second = (level20, level80) if rising else (level80, level20)
+    later = crossings(time, value, second, rising)
+    edges = []
+    for start in crossings(time, value, first, rising):
+        after = later[later > start]
+        if len(after):
+            edges.append(after[0] - start)
+    if not edges:
+        raise MeasurementError("no whole sense edge inside the window")
+    return float(np.mean(edges))
+
+
+def read_ends(path, state, window_times):
+    """Comparator delay in the loop, from the sense crossing its mean to the drive crossing its middle, and the sense edge.
+
+    The window spans whole loop periods, so the sense mean over it is the threshold that the
+    coupled comparator settles to.
+    """
+    time, (sense_a, sense_b, drive_a, drive_b) = read_waveforms(path, 4)
+    sensed, driven = active_ends(state)
+    sense = sense_a if sensed == "a" else sense_b
+    drive = drive_a if driven == "a" else drive_b
+    start, stop = window_times
+    mean = mean_over(time, sense, start, stop)
+    t, v = window(time, sense, start, stop)
+    _, near = window(time, drive, start, stop)
+    return {"comparator": delays(time, sense, drive, start, stop, mean), "swing": swing(time, sense, start, stop),
+            "rise": edge_times(t, v, True), "fall": edge_times(t, v, False), "near_peak": float(np.max(near))}
 
 
 def read_delay_response(path):
@@ -108,16 +151,27 @@ def measure(folder, vdd):
     responses = {state: read_delay_response(folder / f"gd_{state}.dat") for state in STATES}
 
     values["states_oscillating"] = sum(loop["divides"] for loop in loops.values())
+    ends = {}
     for state, loop in loops.items():
         values[f"period_{state}_ps"] = loop["period"] * 1e12
         values[f"frequency_{state}_ghz"] = 1e-9 / loop["period"]
+        ends[state] = read_ends(folder / f"ends_{state}.dat", state, loop["window"])
+        values[f"comparator_{state}_ps"] = ends[state]["comparator"] * 1e12
+        values[f"sense_swing_{state}_mv"] = ends[state]["swing"] * 1e3
+        values[f"sense_rise_{state}_ps"] = ends[state]["rise"] * 1e12
+        values[f"sense_fall_{state}_ps"] = ends[state]["fall"] * 1e12
+        values[f"near_end_peak_{state}_mv"] = ends[state]["near_peak"] * 1e3
     if len(loops) == len(STATES):
         values["startup_ns"] = max(loop["startup"] for loop in loops.values()) * 1e9
         errors = bit_errors(loops, responses)
         for state, (from_periods, from_group_delay) in errors.items():
             values[f"bit_{state}_loop_ps"] = from_periods * 1e12
             values[f"bit_{state}_gd_ps"] = from_group_delay * 1e12
+            comparator_part = ends[state]["comparator"] - ends["ref"]["comparator"]
+            values[f"bit_{state}_comparator_ps"] = comparator_part * 1e12
+            values[f"bit_{state}_line_ps"] = (from_periods - from_group_delay - comparator_part) * 1e12
         values["bit_error_ps"] = max(abs(a - b) for a, b in errors.values()) * 1e12
+        values["comparator_share_ps"] = max(abs(values[f"bit_{state}_comparator_ps"]) for state in STATES[1:])
     else:
         notes.append("startup_ns and bit_error_ps are not given, since a state has no steady loop")
     return values, notes

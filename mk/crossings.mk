@@ -1,6 +1,7 @@
 CROSSING_CONFIG := review/crossings.toml
 CROSSING_CORNERS := ss_hot_bcs ff_cold_wcs ff_hot_low ss_cold_high
-CROSSING_BENCHES := sparams switch inductor_q divider comparator startup static
+CROSSING_BENCHES := sparams switch inductor_q divider comparator startup static loop
+CROSSING_EXTRA := loop.raw_bit_error_ps loop.comparator_share_ps
 CROSSING_SAMPLED := startup
 CROSSING_WORK := build/crossings
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSING_WORK)/$(bench).$(corner)))
@@ -15,7 +16,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 # benches must not get --samples, which would add mismatch runs that no row reads.
 review-crossings: $(CROSSING_RUNS)
 	$(PYTHON) -m borlag.crossings $(CROSSING_CONFIG) $(CROSSING_WORK) doc/review/crossings.md \
-		--benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS)
+		--benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) --extra $(CROSSING_EXTRA)
 	@cat doc/review/crossings.md
 
 $(CROSSING_RUNS):

@@ -28,11 +28,12 @@ def write_run(folder, bench, text, status):
         (folder / f"{bench}.slow_fast.exit").write_text(f"{status}\n")
 
 
-def render(tmp_path, benches):
+def render(tmp_path, benches, extra=()):
     config = tmp_path / "crossings.toml"
     config.write_text(CONFIG)
     output = tmp_path / "crossings.md"
-    status = crossings.main([str(config), str(tmp_path), str(output), "--benches", *benches, "--corners", "slow_fast"])
+    status = crossings.main([str(config), str(tmp_path), str(output), "--benches", *benches, "--corners", "slow_fast",
+                             "--extra", *extra])
     return status, output.read_text()
 
 
@@ -76,3 +77,13 @@ def test_a_missing_log_is_a_failure(tmp_path):
     status, text = render(tmp_path, ["q"])
     assert status == 1
     assert "| q | any figure | no row | failed |" in text
+
+
+def test_figures_beside_a_row(tmp_path):
+    write_run(tmp_path, "ac", "ac slow_fast: gain_db=12.5, leak_ua=1, raw_gain_db=9.5\n"
+              "row gain, met on the schematic: 12.5 dB (at least 10) at slow_fast\n"
+              "row leak, met on the schematic: 1 (at most 5) at slow_fast\n", 0)
+    status, text = render(tmp_path, ["ac"], extra=["ac.raw_gain_db", "ac.phase_deg"])
+    assert status == 1
+    assert "| ac | raw_gain_db | no row | 9.5 |" in text
+    assert "| ac | phase_deg | no row | failed |" in text

@@ -7,6 +7,10 @@ from borlag.data import MeasurementError
 VDD = 1.2
 STEP = 1e-12
 START = 1e-9
+COMPARATOR_DELAY = 100e-12
+SENSE_MEAN = 20e-3
+SENSE_SWING = 40e-3
+NEAR_END_PEAK = 0.15
 
 
 def square(time, period, start, sharpness=20.0):
@@ -24,9 +28,22 @@ def loop_run(period, length=50e-9, division=8, dead=False):
     return time, clock, divided, cal
 
 
-def write_loop(folder, state, run):
+def write_loop(folder, state, run, comparator=COMPARATOR_DELAY):
     time, clock, divided, cal = run
     np.savetxt(folder / f"loop_{state}.dat", np.column_stack([time, clock, time, divided, time, cal]))
+    write_ends(folder, state, time, clock, comparator)
+
+
+def write_ends(folder, state, time, clock, comparator):
+    """Sense ends that follow the clock, and drive ends that answer them inverted after the comparator's delay."""
+    sense = SENSE_MEAN + SENSE_SWING * (clock / VDD - 0.5)
+    late = np.interp(time - comparator, time, clock, left=0.0)
+    drive = NEAR_END_PEAK * (1 - late / VDD)
+    sensed, driven = loop.active_ends(state)
+    quiet = np.zeros_like(time)
+    columns = [time, sense if sensed == "a" else quiet, time, quiet if sensed == "a" else sense,
+               time, drive if driven == "a" else quiet, time, quiet if driven == "a" else drive]
+    np.savetxt(folder / f"ends_{state}.dat", np.column_stack(columns))
 
 
 def write_delay(folder, state, delay):
@@ -75,13 +92,17 @@ REFERENCE_DELAY = 130e-12
 BIT_DELAYS = {"b0": 12.5e-12, "b1": 25e-12, "b2": 50e-12, "b3": 100e-12}
 
 
-def write_case(folder, errors, dead=()):
-    """Periods whose half-difference from the reference is each bit delay plus its error."""
+def write_case(folder, errors, dead=(), comparator=None):
+    """Periods whose half-difference from the reference is each bit delay plus its error.
+
+    `comparator` gives a state's share of its error, so the rest is the line's.
+    """
+    comparator = comparator or {}
     write_loop(folder, "ref", loop_run(2 * REFERENCE_DELAY))
     write_delay(folder, "ref", REFERENCE_DELAY)
     for state, delay in BIT_DELAYS.items():
         period = 2 * (REFERENCE_DELAY + delay + errors.get(state, 0.0))
-        write_loop(folder, state, loop_run(period, dead=state in dead))
+        write_loop(folder, state, loop_run(period, dead=state in dead), COMPARATOR_DELAY + comparator.get(state, 0.0))
         write_delay(folder, state, REFERENCE_DELAY + delay)
 
 
@@ -93,6 +114,35 @@ def test_exact_periods_give_no_error(tmp_path):
     assert values["bit_b3_loop_ps"] == pytest.approx(100.0, abs=0.05)
     assert values["period_ref_ps"] == pytest.approx(260.0, abs=0.05)
     assert values["startup_ns"] < 1.0
+    assert values["comparator_ref_ps"] == pytest.approx(100.0, abs=0.1)
+    assert values["comparator_share_ps"] == pytest.approx(0.0, abs=0.1)
+    assert values["sense_swing_b3_mv"] == pytest.approx(40.0, abs=0.5)
+    assert values["near_end_peak_b0_mv"] == pytest.approx(150.0, abs=1)
+
+
+def test_error_splits_into_comparator_and_line(tmp_path):
+    write_case(tmp_path, {"b3": 1.5e-12, "b1": -0.8e-12}, comparator={"b3": 1.0e-12, "b1": -0.8e-12})
+    values, _ = loop.measure(tmp_path, VDD)
+    assert values["bit_b3_comparator_ps"] == pytest.approx(1.0, abs=0.1)
+    assert values["bit_b3_line_ps"] == pytest.approx(0.5, abs=0.1)
+    assert values["bit_b1_comparator_ps"] == pytest.approx(-0.8, abs=0.1)
+    assert values["bit_b1_line_ps"] == pytest.approx(0.0, abs=0.1)
+    assert values["comparator_share_ps"] == pytest.approx(1.0, abs=0.1)
+
+
+def test_sense_edges_of_a_ramp():
+    time = np.arange(0, 4e-9, STEP)
+    phase = (time % 1e-9) / 1e-9
+    wave = np.where(phase < 0.1, phase / 0.1, np.where(phase < 0.5, 1.0, np.where(phase < 0.8, 1 - (phase - 0.5) / 0.3, 0.0)))
+    assert loop.edge_times(time, wave, True) == pytest.approx(60e-12, abs=1e-12)
+    assert loop.edge_times(time, wave, False) == pytest.approx(180e-12, abs=1e-12)
+
+
+def test_a_missing_end_fails(tmp_path):
+    write_case(tmp_path, {})
+    (tmp_path / "ends_b2.dat").unlink()
+    with pytest.raises(MeasurementError):
+        loop.measure(tmp_path, VDD)
 
 
 @pytest.mark.parametrize("errors, worst", [
