@@ -1,10 +1,13 @@
-"""Merge the fingers of Magic's extracted MOS devices into one multi-finger instance each.
+"""Merge the fingers of Magic's extracted MOS devices into one instance each.
 
-Magic extracts a 72-finger switch as 72 one-finger devices. Fingers that share gate, body
-and the same pair of channel nets are one device, so they are written back as one instance
-with the summed width and junction geometry and ng set to the finger count. Parasitic
-capacitors and every other line pass through unchanged. The merged netlist keeps the line's
-transient benches at the schematic's device count.
+Fingers that share gate, body, channel nets and instance parameters are written back as one of
+Magic's fingers with m set to the finger count and the junction geometry averaged, so that the m
+copies give the fingers' sum. Every parameter Magic wrote, pre_layout=0 included, is kept, and
+parasitic capacitors and other lines pass through unchanged.
+
+The merge uses m, never ng, because the kit's sg13_lv and sg13_hv models set the outer fringe
+capacitance of each finger to cfrw / ng. An ng=72 instance would carry one finger's fringe in
+all, where the drawn device has it on every finger, as Magic's one-finger devices do.
 """
 
 import re
@@ -14,8 +17,9 @@ from pathlib import Path
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_[np]mos)\s+(.*)$", re.I)
 PARAMETER = re.compile(r"(\w+)=(\S+)")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-SUMMED = ("w", "as", "ad", "ps", "pd")
+JUNCTION = ("as", "ad", "ps", "pd")
 OTHER_SIDE = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+SCALE = {"as": (1e12, "p"), "ad": (1e12, "p"), "ps": (1e6, "u"), "pd": (1e6, "u")}
 
 
 def number(text):
@@ -35,6 +39,23 @@ def join_lines(text):
     return lines
 
 
+def finger(name, parameters):
+    """The instance parameters other than the junction geometry, as Magic wrote them."""
+    if "m" in parameters or "ng" in parameters or "nf" in parameters:
+        sys.exit(f"pex: {name} already carries m, ng or nf, which this merge does not expect")
+    missing = [field for field in ("w", "l", *JUNCTION) if field not in parameters]
+    if missing:
+        sys.exit(f"pex: {name} has no {', '.join(missing)}, so its fingers cannot be summed")
+
+    # The kit's junction model (swjuncap 3) takes the gate edge off each finger's perimeter and
+    # clips what is left at zero, so an average is exact only while no finger is clipped.
+    width = number(parameters["w"])
+    for field in ("ps", "pd"):
+        if number(parameters[field]) <= width:
+            sys.exit(f"pex: {name} has {field} at or below w, which the model clips per finger")
+    return tuple((key, value) for key, value in parameters.items() if key not in JUNCTION)
+
+
 def merge(text):
     out, groups = [], {}
     for line in join_lines(text):
@@ -44,32 +65,31 @@ def merge(text):
             continue
         name, drain, gate, source, body, model, rest = match.groups()
         parameters = {key.lower(): value for key, value in PARAMETER.findall(rest)}
-        if "m" in parameters or "ng" in parameters or "nf" in parameters:
-            sys.exit(f"pex: {name} already carries m, ng or nf, which this merge does not expect")
         first, second = sorted((drain, source))
-        key = (model.lower(), gate, body, first, second, parameters["l"])
+        key = (model.lower(), gate, body, first, second, finger(name, parameters))
         if key not in groups:
-            groups[key] = {"name": name, "count": 0, **{field: 0.0 for field in SUMMED}}
+            groups[key] = {"name": name, "count": 0, **{field: 0.0 for field in JUNCTION}}
             out.append(key)
         group = groups[key]
         flipped = drain != first
         group["count"] += 1
-        group["w"] += number(parameters["w"])
-        for field in OTHER_SIDE:
-            if field in parameters:
-                # Fingers in the other orientation give their drain geometry to the source side.
-                group[OTHER_SIDE[field] if flipped else field] += number(parameters[field])
+        for field in JUNCTION:
+            # Fingers in the other orientation give their drain geometry to the source side.
+            group[OTHER_SIDE[field] if flipped else field] += number(parameters[field])
 
     lines = []
     for item in out:
         if isinstance(item, str):
             lines.append(item)
             continue
-        model, gate, body, first, second, length = item
+        model, gate, body, first, second, kept = item
         group = groups[item]
-        lines.append(f"{group['name']} {first} {gate} {second} {body} {model} w={group['w'] * 1e6:.6g}u "
-                     f"l={length} ng={group['count']} as={group['as'] * 1e12:.6g}p ad={group['ad'] * 1e12:.6g}p "
-                     f"ps={group['ps'] * 1e6:.6g}u pd={group['pd'] * 1e6:.6g}u")
+        fields = [f"{key}={value}" for key, value in kept]
+        for field in JUNCTION:
+            scale, suffix = SCALE[field]
+            fields.append(f"{field}={group[field] / group['count'] * scale:.10g}{suffix}")
+        fields.append(f"m={group['count']}")
+        lines.append(f"{group['name']} {first} {gate} {second} {body} {model} " + " ".join(fields))
     return "\n".join(lines) + "\n"
 
 
