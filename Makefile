@@ -36,7 +36,7 @@ test: all pytest signoff
 
 include $(wildcard mk/*.mk)
 
-review: review-switch review-inductor review-divider review-loop-tone review-crossings seq-test
+review: review-switch review-fingers review-inductor review-divider review-loop-tone review-crossings seq-test
 
 clean:
 	rm -rf build

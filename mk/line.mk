@@ -2,6 +2,7 @@ LINE_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 LINE_WORK := build/work/line
 LINE_SWITCH_FIGURES := ron_spdt_ohm ron_dpdt_ohm cnode_spdt_ff cnode_dpdt_ff rterm_cal_ohm
 LINE_INDUCTOR_FIGURES := q_0p5ghz q_6ghz
+LINE_FINGER_FIGURES := ron_fingers_ohm ron_copies_ohm ron_ng_ohm cgd_fingers_ff cgd_copies_ff cgd_ng_ff cgd_ng_default_ff
 
 # One row per corner from the figures that signoff sim prints as "BENCH CORNER: name=value, ...".
 # A figure printed as none, or missing, stops the target. With a fifth argument a run that exits
@@ -29,10 +30,13 @@ define block_review
 	@cat doc/review/$(2:inductor_q=inductor).md
 endef
 
-.PHONY: review-switch review-inductor
+.PHONY: review-switch review-inductor review-fingers
 
 review-switch:
 	$(call block_review,review-switch,switch,$(LINE_SWITCH_FIGURES),$(LINE_CORNERS))
 
 review-inductor:
 	$(call block_review,review-inductor,inductor_q,$(LINE_INDUCTOR_FIGURES),tt)
+
+review-fingers:
+	$(call block_review,review-fingers,fingers,$(LINE_FINGER_FIGURES),$(LINE_CORNERS))
