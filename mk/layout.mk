@@ -21,9 +21,9 @@ doc/img/%_layout.png: $(LAYOUT_WORK)/%.gds layout/png.py
 
 # LINE NETLISTS
 # The line simulates each drawn cell from Magic's capacitance-only extraction with its
-# fingers merged (borlag.pex), because one device per finger made the sparams bench three
+# fingers merged (borlag.pex), because one device per finger made the sparams bench nine
 # times slower. Emptying the cell's pex entry makes signoff extract hand back Magic's own
-# netlist.
+# netlist, which tests/test_pex_line.py holds the merged line to.
 pex: $(foreach cell,$(LAYOUT_CELLS),build/pex/$(cell).spice)
 
 build/pex/%.spice: $(LAYOUT_WORK)/%.gds spice/%.spice borlag/pex.py

@@ -186,7 +186,10 @@ Neither cell has room for a top-up MIM, since the wiring alone takes each node p
 that the schematic was designed to. The line's inductors at each switch node are therefore sized
 from the node's extracted capacitance at tt, by L = Z0^2 (Ca + Cb) / 2 (`cspdt` and `cdpdt` in
 `spice/ttd_line.spice`). The line simulates both cells from Magic's capacitance-only extraction,
-with the fingers of each device merged into one instance (`make pex`), in every instance.
+with the fingers of each device merged into one instance (`make pex`), in every instance. Each
+device is written as m copies of one of Magic's fingers with every parameter Magic wrote, because
+the kit's model gives an ng instance the fringe capacitance of a single finger. The merged line
+gives the same S21 as Magic's own netlists (`tests/test_pex_line.py`) in a ninth of the time.
 
 Figures from `signoff run signoff/dpdt.toml` and `signoff run signoff/spdt.toml` (series Ron and
 the node capacitance at 3 GHz, RC extraction against the schematic):
@@ -208,8 +211,10 @@ The DPDT's wiring adds about 0.34 ohm at every corner, half of it in contacts an
 12% of the device at ff_cold, so that corner stays pending. The SPDT's calibration termination
 reads 53.6 ohm drawn against 50.6 ohm on the schematic at tt. The cells' whole wiring is 342 fF
 (DPDT) and 625 fF (SPDT), and their areas are 3590 and 5832 um2. In the line's capacitance-only
-extraction the nodes read 410 fF (DPDT) and 528 fF (SPDT) at tt (`signoff sim signoff/borlag.toml
-switch --corner tt`), the values the inductors are sized from.
+extraction the nodes read 415 fF (DPDT) and 532 fF (SPDT) at tt (`signoff sim signoff/borlag.toml
+switch --corner tt`). The inductors are sized from 410 and 528 fF, which the nodes read before
+the merge kept every finger's fringe capacitance. Resizing them moves the line's figures by at
+most 0.01 dB and 0.1 ps.
 
 With both cells extracted in every instance, a whole `signoff run signoff/borlag.toml` on a clean
 clone gave a reference-state loss of 4.10 dB at tt and 4.86 dB at ss_hot, the worst corner, and
@@ -264,8 +269,9 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off; 
 that every failing item is on the pending list.
 
 Longer block runs are make targets whose results are kept in `doc/review/`: `make review-switch`,
-`make review-inductor`, `make review-divider` and `make review-loop-tone`. `make seq-test` runs the
-sequencer bench on fixed loop periods near those of tt, without the model.
+`make review-fingers`, `make review-inductor`, `make review-divider` and `make review-loop-tone`.
+`make seq-test` runs the sequencer bench on fixed loop periods near those of tt, without the
+model.
 
 `make -j2 review-crossings` runs the short block benches at the four corner crossings of
 `review/crossings.toml` (slow devices with best-case passives, fast devices with worst-case ones,

@@ -111,6 +111,54 @@ run that showed it is named with each one.
   bench then took 22 s. The merged netlist read 3.95 dB of reference loss and 10.06 dB of input
   return loss for the first drawn SPDT, where the unmerged one read 4.02 and 9.97 dB.
 
+### Fingers merged into one ng instance
+- Failed: on the ng-merged netlists the sparams bench read 189.12 ps for state 15, 4.10 dB of
+  reference loss and 13.05 and 13.15 dB of return loss at tt, against 189.74 ps, 4.23 dB, 13.09
+  and 13.20 dB on Magic's own netlists, and a smallest step of 10.14 ps against 9.38 ps
+  (`signoff sim signoff/borlag.toml sparams --corner tt`, then with `-D spdt_pex= -D dpdt_pex=`).
+  The merge had also dropped the `pre_layout=0` that Magic writes on every device.
+- Cause: the kit's sg13_lv_nmos sets the outer fringe capacitance of each finger to
+  cfrw = 2e-16 / ng (0.2 fF per um of finger width, on each side), and PSP multiplies the finger
+  by ng. An ng=72 switch therefore carries the fringe of one finger in all, 0.52 fF on each side
+  where the 72 fingers carry 37.2 fF. In the fingers bench at tt the gate-drain capacitance of
+  an off 72-finger switch reads 89.73 fF as Magic's fingers and 53.09 fF as one ng=72 device, a
+  gap of 36.64 fF at every corner, while Ron reads 3.478 ohm in both (`make review-fingers`).
+  The dropped `pre_layout=0` hid part of the gap. Left at its default of 1, the model adds its
+  own overlap estimate (lov 9 nm longer), which brought the ng device to 76.26 fF.
+- Which form is right: the drawn switch has a gate edge over diffusion on each side of every
+  finger, so its fringe grows with the whole gate width, as in Magic's one-finger devices. The
+  extraction holds the wiring but not the fringe inside the device. `pre_layout=0` is the kit's
+  setting for an extracted device, whose wiring overlap the extraction already holds. Magic's
+  own netlist is therefore the reference form.
+- Fix: the merge writes each device as m copies of one of Magic's fingers, with the finger's
+  own w and l, ng left at 1, as, ad, ps and pd averaged over the fingers, and every other
+  parameter kept, `pre_layout=0` included. The kit's subcircuit hands m to PSP as mult, which
+  scales every term of the finger. The fingers bench reads the same Ron and capacitance for
+  the m copies as for the 72 fingers to five digits. The average is exact only while no
+  finger's perimeter is at or below its width, where the junction model clips it, and the
+  merge refuses such a device.
+- Result: the sparams bench at tt on the new merge gives exactly the figures of Magic's own
+  netlists (189.74 ps, 4.23 dB, 13.09 and 13.20 dB, amplitude error 0.83 dB), and every state's
+  S21 agrees within 1e-9 dB and 1e-6 ps of group delay. It runs in 10 s against 92 s for Magic's
+  netlists. A pytest case compares the line's S21 on both netlists for codes 0 and 15 at tt
+  within 0.02 dB and 0.1 ps. The merged device takes one mismatch draw where the fingers took
+  one each, with the spread of the whole device unchanged.
+- The switch nodes grow to 532.27 fF (SPDT) and 415.36 fF (DPDT) from 528.54 and 409.50 fF
+  (`signoff sim signoff/borlag.toml switch --corner tt`). Inductors resized to 532 and 415 fF
+  moved the sparams figures by at most 0.01 dB and 0.1 ps at tt and ss_hot, so the line keeps
+  `cspdt` and `cdpdt` at 528 and 410 fF.
+
+| Corner | State 15 | Reference loss | Return loss in, out | Amplitude error |
+|---|---|---|---|---|
+| tt | 189.74 ps | 4.23 dB | 13.09, 13.20 dB | 0.83 dB |
+| ss_hot | 198.27 ps | 4.99 dB | 11.92, 11.92 dB | 0.88 dB |
+| ss_cold | 197.57 ps | 4.42 dB | 12.82, 12.74 dB | 0.89 dB |
+| ff_cold | 181.18 ps | 3.98 dB | 13.48, 13.69 dB | 0.77 dB |
+| ff_hot | 181.55 ps | 4.47 dB | 12.66, 12.95 dB | 0.77 dB |
+
+The table is from `signoff sim signoff/borlag.toml sparams --corner CORNER` on the m-merged
+netlists. Every AC row is met at every corner.
+
 ## Comparator
 
 ### A second conversion stage for the dump and clock
