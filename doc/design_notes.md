@@ -143,6 +143,9 @@ run that showed it is named with each one.
   netlists. A pytest case compares the line's S21 on both netlists for codes 0 and 15 at tt
   within 0.02 dB and 0.1 ps. The merged device takes one mismatch draw where the fingers took
   one each, with the spread of the whole device unchanged.
+- Transient runs take the m copies as they took ng. At tt the p1db bench gives 10.03 and
+  9.81 dBm, and the loop bench a worst bit error of 0.66 ps and a start-up of 8.59 ns
+  (`signoff sim signoff/borlag.toml p1db --corner tt`, and the same for loop).
 - The switch nodes grow to 532.27 fF (SPDT) and 415.36 fF (DPDT) from 528.54 and 409.50 fF
   (`signoff sim signoff/borlag.toml switch --corner tt`). Inductors resized to 532 and 415 fF
   moved the sparams figures by at most 0.01 dB and 0.1 ps at tt and ss_hot, so the line keeps
