@@ -295,3 +295,15 @@ Each names its command in doc/design_notes.md or in the covering row. Where a co
        drawn variants as its records, and stays printed as unmet at ff_cold.
      - row ``ron_drawn`` in ``signoff run signoff/dpdt.toml`` (met at tt, ss_hot, ss_cold and
        ff_hot)
+   * - 37
+     - The line's drawn cells were simulated with each device's fingers merged into one ng
+       instance, which read 189.12 ps for state 15, 4.10 dB of reference loss and a smallest step
+       of 10.14 ps at tt, against 189.74 ps, 4.23 dB and 9.38 ps on Magic's own netlists. The
+       merge also dropped ``pre_layout=0``.
+     - fidelity
+     - The kit's model sets each finger's outer fringe to 2e-16 / ng, so an ng=72 instance carries
+       one finger's fringe in all (36.6 fF short on an off switch). The merge now writes each
+       device as m copies of Magic's own finger, with every parameter Magic wrote, and gives
+       Magic's S21 within 1e-9 dB.
+     - pytest ``tests/test_pex_line.py`` (S21 of codes 0 and 15 at tt on both netlists, 0.02 dB and
+       0.1 ps), ``make review-fingers``
