@@ -13,7 +13,7 @@ module calibration_tb;
   logic        gate_short = 1'b0;
   logic [3:0]  code = 4'd0;
   logic        div_clk = 1'b0;
-  logic [1:0]  rd_sel = 2'd0;
+  logic [2:0]  rd_sel = 3'd0;
   logic        in_sel, out_sel, cal, busy, done, error;
   logic [2:0]  x;
   logic [15:0] rd_data;
@@ -117,10 +117,13 @@ module calibration_tb;
     $display("error = %0d", error);
     $display("cal = %0d", cal);
     for (int k = 0; k < 4; k++) begin
-      @(negedge clk) rd_sel = 2'(k);
+      @(negedge clk) rd_sel = 3'(k);
       @(posedge clk);
       $display("rd_data_%0d = %0d", k, $signed(rd_data));
     end
+    @(negedge clk) rd_sel = 3'd4;
+    @(posedge clk);
+    $display("reference_count = %0d", rd_data);
     if (cycles >= CYCLE_LIMIT) $fatal(1, "no done or error after %0d clock cycles", cycles);
     $finish;
   end

@@ -13,7 +13,7 @@ module borlag_seq (
     output logic        busy,
     output logic        done,
     output logic        error,
-    input  logic [1:0]  rd_sel,
+    input  logic [2:0]  rd_sel,
     output logic [15:0] rd_data
 );
 
@@ -277,6 +277,20 @@ module borlag_seq (
 
   // READOUT
 
-  assign rd_data = 16'($signed(bit_delay[rd_sel]));
+  // rd_sel[2] swaps bit 0 for the reference count ahead of the four-way
+  // multiplexer, so rd_sel[1:0] still reaches rd_data through that multiplexer
+  // alone. rd_sel 5 to 7 therefore repeat bits 1 to 3.
+  logic [COUNT_WIDTH:0] first_entry;
+
+  assign first_entry = rd_sel[2] ? {1'b0, reference} : bit_delay[0];
+
+  always_comb begin
+    case (rd_sel[1:0])
+      2'd0: rd_data = 16'($signed(first_entry));
+      2'd1: rd_data = 16'($signed(bit_delay[1]));
+      2'd2: rd_data = 16'($signed(bit_delay[2]));
+      default: rd_data = 16'($signed(bit_delay[3]));
+    endcase
+  end
 
 endmodule

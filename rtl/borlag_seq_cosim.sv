@@ -24,7 +24,7 @@ module borlag_seq_cosim (
       .busy      (busy),
       .done      (done),
       .error     (error),
-      .rd_sel    (2'b00),
+      .rd_sel    (3'b000),
       .rd_data   (rd_data)
   );
 

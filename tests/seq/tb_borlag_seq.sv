@@ -15,7 +15,7 @@ module tb_borlag_seq;
   logic        gate_short = 1'b0;
   logic [3:0]  code = 4'd0;
   logic        div_clk = 1'b0;
-  logic [1:0]  rd_sel = 2'd0;
+  logic [2:0]  rd_sel = 3'd0;
   logic        in_sel, out_sel, cal, busy, done, error;
   logic [2:0]  x;
   logic [15:0] rd_data;
@@ -101,10 +101,10 @@ module tb_borlag_seq;
   endtask
 
   task automatic check_readout_zero(string where);
-    for (int k = 0; k < 4; k++) begin
-      rd_sel = 2'(k);
+    for (int k = 0; k < 8; k++) begin
+      rd_sel = 3'(k);
       #1;
-      check(rd_data == 16'd0, $sformatf("%s: bit %0d reads %0d", where, k, $signed(rd_data)));
+      check(rd_data == 16'd0, $sformatf("%s: rd_sel %0d reads %0d", where, k, $signed(rd_data)));
     end
   endtask
 
@@ -245,7 +245,7 @@ module tb_borlag_seq;
 
     // A bit delay is the difference of two such counts, so it is within two
     for (int k = 0; k < 4; k++) begin
-      rd_sel = 2'(k);
+      rd_sel = 3'(k);
       #1;
       bit_read = int'($signed(rd_data));
       bit_expected = expected[k+1] - expected[0];
@@ -255,7 +255,23 @@ module tb_borlag_seq;
             $sformatf("%s: bit %0d delay reads %0d, counts differ by %0d", name, k, bit_read,
                       stored_count[k+1] - stored_count[0]));
       if (print_figures) $display("figure bit%0d_ps = %.3f", k, bit_read * PS_PER_COUNT);
+
+      if (k > 0) begin
+        rd_sel = 3'(k + 4);
+        #1;
+        check(int'($signed(rd_data)) == bit_read, $sformatf("%s: rd_sel %0d reads %0d, bit %0d reads %0d", name,
+                                                            k + 4, $signed(rd_data), k, bit_read));
+      end
     end
+
+    // The reference count is read unsigned
+    rd_sel = 3'd4;
+    #1;
+    check(rd_data == 16'(stored_count[0]),
+          $sformatf("%s: reference count reads %0d, stored %0d", name, rd_data, stored_count[0]));
+    check(rd_data - expected[0] < 1.0 && expected[0] - rd_data < 1.0,
+          $sformatf("%s: reference count reads %0d, expected %.2f", name, rd_data, expected[0]));
+    if (print_figures) $display("figure reference_count = %0d", rd_data);
 
     if (print_figures)
       for (int s = 0; s < 5; s++) $display("figure count_%s = %0d", names[s], stored_count[s]);

@@ -11,7 +11,7 @@ module tb_seq_reset;
   logic        gate_short = 1'b0;
   logic [3:0]  code = 4'b1011;
   logic        div_clk = 1'b0;
-  logic [1:0]  rd_sel = 2'd0;
+  logic [2:0]  rd_sel = 3'd0;
   logic        in_sel, out_sel, cal, busy, done, error;
   logic [2:0]  x;
   logic [15:0] rd_data;
@@ -39,12 +39,12 @@ module tb_seq_reset;
       $display("UNKNOWN %s: in_sel %b out_sel %b cal %b x %b busy %b done %b error %b", where, in_sel,
                out_sel, cal, x, busy, done, error);
 
-    for (int k = 0; k < 4; k++) begin
+    for (int k = 0; k < 8; k++) begin
       int bits;
-      rd_sel = 2'(k);
+      rd_sel = 3'(k);
       #1;
       bits = unknown_in(rd_data, 16);
-      if (bits != 0) $display("UNKNOWN %s: rd_data for bit %0d reads %b", where, k, rd_data);
+      if (bits != 0) $display("UNKNOWN %s: rd_data at rd_sel %0d reads %b", where, k, rd_data);
       found += bits;
     end
 
