@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from borlag import model
+from borlag.correction import correction_ps
 from borlag.build import make
 from borlag.data import MeasurementError, read_vectors
 
@@ -21,9 +22,11 @@ DIVISION = 8
 GATE_CYCLES = 1024
 CLOCK_PERIOD_PS = 5000.0
 COUNT_PS = CLOCK_PERIOD_PS / (2 * DIVISION * GATE_CYCLES)  # bit delay of one count, 0.305 ps
+REFERENCE_COUNT_PS = CLOCK_PERIOD_PS / (DIVISION * GATE_CYCLES)  # reference loop period of one count
 DECISIONS = 2 * DIVISION  # comparator decisions in one divided cycle
 NOMINAL_STEP_PS = 12.5
-HARNESS_FIGURES = ("cycles", "done", "error", "cal", "rd_data_0", "rd_data_1", "rd_data_2", "rd_data_3")
+HARNESS_FIGURES = ("cycles", "done", "error", "cal", "rd_data_0", "rd_data_1", "rd_data_2", "rd_data_3",
+                   "reference_count")
 
 # Output noise of the linear chain is integrated over this band and referred to
 # the sense node by the mid-band gain, so the comparator's own roll-off sets the
@@ -90,12 +93,24 @@ def parse_harness(text):
 
 
 def check_calibration(values):
-    """The four bit delays in counts, from a calibration that ended with done and cal low."""
+    """The four bit delays and the reference count, from a calibration that ended with done and cal low."""
     if values["error"] != 0 or values["done"] != 1:
         raise MeasurementError(f"calibration ended with done {values['done']} and error {values['error']}")
     if values["cal"] != 0:
         raise MeasurementError("cal is still high after done")
-    return [values[f"rd_data_{k}"] for k in range(4)]
+    if values["reference_count"] <= 0:
+        raise MeasurementError(f"reference count of {values['reference_count']}")
+    return [values[f"rd_data_{k}"] for k in range(4)], values["reference_count"]
+
+
+def read_out(counts, reference_count):
+    """Bit delays in ps by the read-out formula, raw and corrected, and the reference period in ps."""
+    raw = np.asarray(counts, dtype=float) * COUNT_PS
+    if raw.shape != (4,):
+        raise MeasurementError(f"{raw.size} bit counts, 4 expected")
+    reference_period = reference_count * REFERENCE_COUNT_PS
+    corrections = np.array([correction_ps(k, reference_period) for k in range(4)])
+    return raw, raw - corrections, reference_period
 
 
 def run_harness(divided_ps, phase_ps, jitter_ps, seed, log=None):
@@ -292,19 +307,26 @@ def measure(settings, prediction):
     # SEQUENCER
     build_harness(folder / "harness_build.log")
     divided_ps = {state: DIVISION * periods[state] for state in STATES}
-    counts = run_harness(divided_ps, phase_ps, divided_jitter_ps, harness_seed, folder / "harness.log")
-    bits = np.array(counts) * COUNT_PS
+    counts, reference_count = run_harness(divided_ps, phase_ps, divided_jitter_ps, harness_seed,
+                                          folder / "harness.log")
+    raw, bits, reference_period = read_out(counts, reference_count)
 
     # COMPARISON
     calibrated = state_delays(bits)
     values = {"rms_error_ps": rms_error(calibrated, model_delays),
+              "rms_error_raw_ps": rms_error(state_delays(raw), model_delays),
               "rms_error_uncal_ps": rms_error(nominal_delays(), model_delays)}
     for k, name in enumerate(BITS):
         values[f"bit_{name}_counts"] = counts[k]
+        values[f"bit_{name}_raw_ps"] = raw[k]
+        values[f"bit_{name}_correction_ps"] = raw[k] - bits[k]
         values[f"bit_{name}_cal_ps"] = bits[k]
         values[f"bit_{name}_gd_ps"] = group_bits[k]
         values[f"bit_{name}_3ghz_ps"] = model_delays[1 << k]
     values["max_state_error_ps"] = float(np.max(np.abs(calibrated - model_delays)))
+    values["max_state_error_raw_ps"] = float(np.max(np.abs(state_delays(raw) - model_delays)))
+    values["reference_count"] = reference_count
+    values["reference_period_ps"] = reference_period
     for state in STATES:
         values[f"model_period_{state}_ps"] = periods[state]
     values["sense_noise_uv"] = noise_v * 1e6

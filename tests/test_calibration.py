@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from borlag import calibration
+from borlag import calibration, correction
 from borlag.data import MeasurementError
 
 BITS = [12.0, 25.0, 51.0, 99.0]
@@ -80,7 +80,21 @@ def test_nominal_delays_step_by_12p5_ps():
 def test_known_output_is_read(folder):
     values = calibration.parse_harness((folder / "known.txt").read_text())
     assert values["done"] == 1 and values["error"] == 0
-    assert calibration.check_calibration(values) == [41, -31, 164, 327]
+    assert calibration.check_calibration(values) == ([41, -31, 164, 327], 1365)
+
+
+def test_output_without_the_reference_count_fails(folder):
+    text = (folder / "known.txt").read_text().replace("reference_count = 1365\n", "")
+    with pytest.raises(MeasurementError, match="reference_count"):
+        calibration.parse_harness(text)
+
+
+def test_read_out_subtracts_each_bit_correction():
+    raw, corrected, reference_period = calibration.read_out([41, 82, 164, 327], 1365)
+    assert reference_period == pytest.approx(1365 * 5000.0 / (8 * 1024))
+    assert raw == pytest.approx(np.array([41, 82, 164, 327]) * 5000.0 / (2 * 8 * 1024))
+    for k in range(4):
+        assert raw[k] - corrected[k] == pytest.approx(correction.correction_ps(k, reference_period))
 
 
 @pytest.mark.parametrize("case", ["garbled", "missing", "twice", "empty"])
@@ -89,7 +103,7 @@ def test_bad_output_fails(folder, case):
         calibration.parse_harness((folder / case).with_suffix(".txt").read_text())
 
 
-@pytest.mark.parametrize("flag, value", [("done", 0), ("error", 1), ("cal", 1)])
+@pytest.mark.parametrize("flag, value", [("done", 0), ("error", 1), ("cal", 1), ("reference_count", 0)])
 def test_unfinished_calibration_fails(folder, flag, value):
     values = calibration.parse_harness((folder / "known.txt").read_text())
     values[flag] = value
@@ -118,10 +132,12 @@ def harness(tmp_path_factory):
 
 def test_harness_counts_known_periods(harness, tmp_path):
     divided = {"ref": 6664.0, "b0": 6864.0, "b1": 6514.0, "b2": 7464.0, "b3": 8264.4}
-    counts = calibration.run_harness(divided, 1700.0, 0.0, 5, tmp_path / "harness.log")
+    counts, reference_count = calibration.run_harness(divided, 1700.0, 0.0, 5, tmp_path / "harness.log")
     for k, name in enumerate(calibration.BITS):
         expected = calibration.GATE_CYCLES * (divided[name] - divided["ref"]) / calibration.CLOCK_PERIOD_PS
         assert abs(counts[k] - expected) <= 1, f"{name}: {counts[k]} counts, {expected:.2f} expected"
+    expected = calibration.GATE_CYCLES * divided["ref"] / calibration.CLOCK_PERIOD_PS
+    assert abs(reference_count - expected) < 1, f"reference: {reference_count} counts, {expected:.2f} expected"
 
 
 def test_harness_reports_a_timeout(harness):
@@ -195,11 +211,18 @@ def test_bench_on_ideal_loop(harness, tmp_path, monkeypatch):
     settings = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "", "SIGNOFF_NETLIST": "",
                 "SIGNOFF_VDD": 1.2, "SIGNOFF_SEED": 3, "SIGNOFF_CORNER": "tt"}
     values = calibration.measure(settings, prediction())
-    bits = [values[f"bit_{name}_cal_ps"] for name in calibration.BITS]
-    assert bits == pytest.approx([12.4, 24.9, 50.1, 100.3], abs=0.7)
-    expected = calibration.rms_error(calibration.state_delays([12.4, 24.9, 50.1, 100.3]),
-                                     calibration.state_delays([12.5, 25.0, 50.0, 100.0]))
-    assert values["rms_error_ps"] == pytest.approx(expected, abs=0.8)
+    raw = [values[f"bit_{name}_raw_ps"] for name in calibration.BITS]
+    assert raw == pytest.approx([12.4, 24.9, 50.1, 100.3], abs=0.7)
+    assert values["reference_period_ps"] == pytest.approx(833.0, abs=0.7)
+    bits = []
+    for k, name in enumerate(calibration.BITS):
+        applied = correction.correction_ps(k, values["reference_period_ps"])
+        assert values[f"bit_{name}_correction_ps"] == pytest.approx(applied)
+        bits.append(raw[k] - applied)
+    assert [values[f"bit_{name}_cal_ps"] for name in calibration.BITS] == pytest.approx(bits)
+    reference = calibration.state_delays([12.5, 25.0, 50.0, 100.0])
+    assert values["rms_error_ps"] == pytest.approx(calibration.rms_error(calibration.state_delays(bits), reference))
+    assert values["rms_error_raw_ps"] == pytest.approx(calibration.rms_error(calibration.state_delays(raw), reference))
     assert values["rms_error_uncal_ps"] == pytest.approx(0.0)
     slope = np.pi * 0.06 / (833.0 + 200.6)
     assert values["divided_jitter_ps"] == pytest.approx(4 * 0.2e-3 / slope)
