@@ -116,13 +116,14 @@ module calibration_tb;
     $display("done = %0d", done);
     $display("error = %0d", error);
     $display("cal = %0d", cal);
+    // rd_sel is registered, so each read waits for a clk edge
     for (int k = 0; k < 4; k++) begin
       @(negedge clk) rd_sel = 3'(k);
-      @(posedge clk);
+      @(negedge clk);
       $display("rd_data_%0d = %0d", k, $signed(rd_data));
     end
     @(negedge clk) rd_sel = 3'd4;
-    @(posedge clk);
+    @(negedge clk);
     $display("reference_count = %0d", rd_data);
     if (cycles >= CYCLE_LIMIT) $fatal(1, "no done or error after %0d clock cycles", cycles);
     $finish;

@@ -277,19 +277,21 @@ module borlag_seq (
 
   // READOUT
 
-  // rd_sel[2] swaps bit 0 for the reference count ahead of the four-way
-  // multiplexer, so rd_sel[1:0] still reaches rd_data through that multiplexer
-  // alone. rd_sel 5 to 7 therefore repeat bits 1 to 3.
-  logic [COUNT_WIDTH:0] first_entry;
+  // rd_sel is taken into flops, so rd_data follows it after the next rising
+  // edge of clk. A multiplexer for the reference count behind the bare port
+  // left the rd_sel to rd_data path short of its budget at the slow corner.
+  logic [2:0] read_select;
 
-  assign first_entry = rd_sel[2] ? {1'b0, reference} : bit_delay[0];
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) read_select <= '0;
+    else read_select <= rd_sel;
+  end
 
   always_comb begin
-    case (rd_sel[1:0])
-      2'd0: rd_data = 16'($signed(first_entry));
-      2'd1: rd_data = 16'($signed(bit_delay[1]));
-      2'd2: rd_data = 16'($signed(bit_delay[2]));
-      default: rd_data = 16'($signed(bit_delay[3]));
+    case (read_select)
+      3'd0, 3'd1, 3'd2, 3'd3: rd_data = 16'($signed(bit_delay[read_select[1:0]]));
+      3'd4: rd_data = 16'(reference);
+      default: rd_data = '0;
     endcase
   end
 

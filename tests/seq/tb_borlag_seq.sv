@@ -100,10 +100,16 @@ module tb_borlag_seq;
           $sformatf("%s: decode of %b gives in_sel %b out_sel %b x %b", where, bits, in_sel, out_sel, x));
   endtask
 
+  // rd_sel is registered, so rd_data is read after the next clk edge
+  task automatic select(int value);
+    @(negedge clk) rd_sel = 3'(value);
+    @(posedge clk);
+    #1;
+  endtask
+
   task automatic check_readout_zero(string where);
     for (int k = 0; k < 8; k++) begin
-      rd_sel = 3'(k);
-      #1;
+      select(k);
       check(rd_data == 16'd0, $sformatf("%s: rd_sel %0d reads %0d", where, k, $signed(rd_data)));
     end
   endtask
@@ -245,8 +251,7 @@ module tb_borlag_seq;
 
     // A bit delay is the difference of two such counts, so it is within two
     for (int k = 0; k < 4; k++) begin
-      rd_sel = 3'(k);
-      #1;
+      select(k);
       bit_read = int'($signed(rd_data));
       bit_expected = expected[k+1] - expected[0];
       check(bit_read - bit_expected < 2.0 && bit_expected - bit_read < 2.0,
@@ -255,23 +260,19 @@ module tb_borlag_seq;
             $sformatf("%s: bit %0d delay reads %0d, counts differ by %0d", name, k, bit_read,
                       stored_count[k+1] - stored_count[0]));
       if (print_figures) $display("figure bit%0d_ps = %.3f", k, bit_read * PS_PER_COUNT);
-
-      if (k > 0) begin
-        rd_sel = 3'(k + 4);
-        #1;
-        check(int'($signed(rd_data)) == bit_read, $sformatf("%s: rd_sel %0d reads %0d, bit %0d reads %0d", name,
-                                                            k + 4, $signed(rd_data), k, bit_read));
-      end
     end
 
-    // The reference count is read unsigned
-    rd_sel = 3'd4;
-    #1;
+    // The reference count is read unsigned, and rd_sel 5 to 7 read zero
+    select(4);
     check(rd_data == 16'(stored_count[0]),
           $sformatf("%s: reference count reads %0d, stored %0d", name, rd_data, stored_count[0]));
     check(rd_data - expected[0] < 1.0 && expected[0] - rd_data < 1.0,
           $sformatf("%s: reference count reads %0d, expected %.2f", name, rd_data, expected[0]));
     if (print_figures) $display("figure reference_count = %0d", rd_data);
+    for (int k = 5; k < 8; k++) begin
+      select(k);
+      check(rd_data == 16'd0, $sformatf("%s: rd_sel %0d reads %0d", name, k, $signed(rd_data)));
+    end
 
     if (print_figures)
       for (int s = 0; s < 5; s++) $display("figure count_%s = %0d", names[s], stored_count[s]);

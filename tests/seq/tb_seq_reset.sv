@@ -42,6 +42,7 @@ module tb_seq_reset;
     for (int k = 0; k < 8; k++) begin
       int bits;
       rd_sel = 3'(k);
+      @(posedge clk);
       #1;
       bits = unknown_in(rd_data, 16);
       if (bits != 0) $display("UNKNOWN %s: rd_data at rd_sel %0d reads %b", where, k, rd_data);

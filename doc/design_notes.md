@@ -408,6 +408,17 @@ netlists. Every AC row is met at every corner.
   calibration is done, for 16 more flops. The routed sequencer then gives +0.094 ns on this path at
   the slow corner (`make flow`), and the sequencer bench still gives no failure.
 
+### Reference count on the read port
+- Failed: rd_sel widened to three bits, with rd_sel[2] putting the reference count in the place of
+  bit 0 ahead of the four-way multiplexer. The routed sequencer gave -0.017 ns of setup slack at
+  the slow corner (`make flow`), on the path from rd_sel[2] through a mux2 and a mux4 to rd_data.
+- Cause: the port path was already the worst at +0.094 ns, and the extra multiplexer with the
+  buffers for a fan-out of 13 added about 0.25 ns between the 2.0 ns input and output budgets.
+- Fix: rd_sel is taken into three flops on clk, and rd_data is decoded from them, so rd_data
+  follows rd_sel after the next rising edge of clk. The flow then gives +0.123 ns of setup slack
+  at the slow corner (on a div_clk register path), +0.122 ns of hold slack at the fast corner and
+  no routing violation (`signoff sim signoff/borlag.toml flow`), and the read path has +0.91 ns.
+
 ### A Metal3 spacing fault at the die edge
 - Failed: the detailed routes of the flow kept one Metal3 spacing violation between the clk pin's
   net and VDD on the right edge through many repair passes. The last pass cleared it, but detailed
