@@ -147,10 +147,13 @@ Note that at ss_hot the model reads bit 3 at 110.35 ps where the transistor loop
 the slow corner's dependence on the sense edge. The calibration figures come from `signoff sim
 signoff/borlag.toml calibration --corner C`, 20 seeds at each corner: 1.37 to 3.01 ps at tt, 0.87
 to 2.32 ps at ff_cold, 1.07 to 2.78 ps at ff_hot, 2.83 to 5.22 ps at ss_cold and 5.0 to 21.8 ps at
-ss_hot, where one more seed's model loop does not settle on its comparator table. The bits are raw
-period differences with no per-bit correction yet. At tt they read 0.2 to 0.6 ps above their 3 GHz
-group delays, so calibrated states are further off than the 0.5 to 0.7 ps of uncalibrated 12.5 ps
-steps. The sequencer rows were run at tt by `signoff sim`.
+ss_hot, where one more seed's model loop does not settle on its comparator table. Those bits were
+raw period differences. The bench now reads the reference count as well and applies the read-out
+formula of the datasheet, which subtracts from each bit a correction that is a straight line in the
+reference period, fitted to the model's loop at the five corners (`make correction`, table in
+`model/correction.toml`). On commit fdb0d28 the corrected error is 0.85 to 2.40 ps at tt (raw 1.37
+to 3.01 ps) and 3.45 to 19.94 ps at ss_hot (raw 4.99 to 21.76 ps), with the same seed at ss_hot
+giving no figure. The sequencer rows were run at tt by `signoff sim`.
 
 ## Sequencer layout
 
@@ -158,9 +161,11 @@ The sequencer goes through the kit's stock OpenROAD flow (`make flow`, configura
 constraints in `flow/seq/`) with clk at 5 ns and div_clk at 1.4 ns, repaired at the slow and fast
 Liberty corners together. The flow bench then times the routed netlist one corner at a time with
 its extracted parasitics and a 5% derate early and late. The line's controls and div_clk leave on the edge that faces the macro, and the
-controller's pins at the top. It gives 798 cells (15,323 um2) on a 214.5 um square die, +0.094 ns
-of setup slack at the slow corner (rd_sel to rd_data, with +0.10 ns on the worst div_clk register
-path), +0.108 ns of hold slack at the fast corner, and no routing or antenna violation. The run
+controller's pins at the top. rd_sel is registered, so the read path starts at a flop. With
+the reference count on the read port (commit fdb0d28, `signoff sim signoff/borlag.toml flow`) it
+gives 811 cells (15,473 um2) on a 216.5 um square die, +0.123 ns of setup slack at the slow corner
+(a div_clk register path, with +0.91 ns from the read select to rd_data), +0.122 ns of hold slack
+at the fast corner, and no routing or antenna violation. The run
 takes about 2.5 minutes on two threads, and the flow bench starts it during
 `signoff run`, beside the whole bench, so that `make all` does not wait for it. The whole bench
 reads the routed current from the same run. The planted fault `seq_binary_block_counter` puts a

@@ -42,10 +42,17 @@ loop through the reference state and the four single-bit states during a calibra
 | in_sel, out_sel, cal | output | 1 each | To the macro |
 | x | output | 3 | To the macro's x1 to x3 |
 | busy, done, error | output | 1 each | Calibration running, ended, stopped by the watchdog |
-| rd_sel | input | 2 | Bit to read |
-| rd_data | output | 16 | Count of the bit state less that of the reference state, two's complement |
+| rd_sel | input | 3 | Value to read, taken on the rising edge of clk |
+| rd_data | output | 16 | The value that rd_sel picked at the last rising edge of clk (table below) |
 
-With the full gate one count of rd_data is 0.305 ps of bit delay (5 ns over 2 x 8 x 1024). When a
+| rd_sel | rd_data |
+|---|---|
+| 0 to 3 | Count of the state of bit 0 to 3 less the reference count, two's complement |
+| 4 | Reference count, unsigned |
+| 5 to 7 | Zero |
+
+With the full gate one count of a bit is 0.305 ps of bit delay (5 ns over 2 x 8 x 1024), and the
+bit delays are read with the formula of the section on reading the bit delays. When a
 state's loop stops, the calibration is ended 4096 clk cycles (20.5 us) after that state began, and
 error is set. Between two calibrations cal stays low for at least 20 clk cycles. `borlag_seq_cosim` packs the same ports into one input and
 one output vector for the whole-circuit bench and is not part of the product.
@@ -126,9 +133,9 @@ Each row below but the stretch row stands on the pending list with its figures.
 
 - Bit delay from the loop at the slow corners. The comparator's delay there (about 440 ps) follows
   the amplitude and edge of the sense signal, so the longer states read every bit 5 to 9% long.
-- Calibrated RMS delay error at ss_hot and ss_cold. The bits are raw period differences with no
-  per-bit correction. At ss_hot one seed's model loop does not settle on the comparator's table,
-  so that seed gives no figure and the run judges the row as an error.
+- Calibrated RMS delay error at ss_hot and ss_cold. The figures in the table are raw period
+  differences, from before the per-bit correction. At ss_hot one seed's model loop does not settle
+  on the comparator's table, so that seed gives no figure and the run judges the row as an error.
 - Comparator delay change over 3 dB of input, at every corner, and between loop frequencies at the
   slow corners. The comparator's first stages are not limiting at the sense swing.
 - Divider at 6 GHz at the slow corners. It divides correctly up to 5 GHz there, and the loops at
@@ -172,6 +179,69 @@ delay of the same bit at that state's loop frequency.
 
 ![Loop waveforms and bit table at tt](img/loop_tt.png)
 
+## Reading the bit delays
+
+A bit taken from the loop periods is not quite the line's group delay, because the loop runs as a
+square wave and its period does not follow the group delay at the fundamental. Each bit is
+therefore corrected by a function of the reference period, one for each bit. The host reads the
+four bit counts N_k (rd_sel 0 to 3) and the reference count N_ref (rd_sel 4), and forms
+
+```
+T_ref = N_ref x 5 ns / (8 x 1024)
+bit_k = N_k x 5 ns / (2 x 8 x 1024) - c_k(T_ref)
+c_k(T_ref) = a_k + s_k x (T_ref - 1000 ps) / 1 ns
+```
+
+With the full gate a reference count is 0.610 ps of loop period and a bit count 0.305 ps of bit
+delay. With gate_short the gate is 8 divided cycles, so the counts are 78.1 ps and 39.1 ps.
+
+| Bit | a_k | s_k | Worst residual at the five corners |
+|---|---|---|---|
+| 0 | -0.081 ps | +0.314 ps/ns | 0.22 ps |
+| 1 | +0.098 ps | -0.007 ps/ns | 0.37 ps |
+| 2 | +0.438 ps | +0.257 ps/ns | 0.75 ps |
+| 3 | +1.315 ps | +4.687 ps/ns | 1.31 ps |
+
+The correction is taken from the line model's transient loop at the five corners, timed at the
+sense crossings as the transistor loop is, and no transistor loop run enters it. At each corner
+the gap of a bit is its delay from the model's periods less the model's group delay of the same
+bit at that bit state's own loop frequency. Each line is a least-squares fit of the five gaps
+against the model's reference period. `make correction` runs the model bench at the five corners
+(`signoff sim signoff/borlag.toml model --corner C`), then `python3 -m borlag.correction generate`
+writes the gaps, the lines and their residuals to `model/correction.toml`. It takes about 1.5
+minutes on two cores. The reference period follows the corner and the comparator, so the table
+must be generated again whenever the comparator or the line changes.
+
+The gaps and residuals below come from the model runs that made the present table (commit
+fdb0d28).
+
+| Corner | Reference period | Gap, bits 0 to 3 | Residual, bits 0 to 3 |
+|---|---|---|---|
+| tt | 828.7 ps | -0.21, -0.01, +0.22, +0.41 ps | -0.07, -0.11, -0.18, -0.10 ps |
+| ss_hot | 1137.2 ps | +0.16, +0.44, +1.14, +3.08 ps | +0.20, +0.34, +0.67, +1.12 ps |
+| ss_cold | 1072.6 ps | -0.27, -0.27, -0.29, +0.34 ps | -0.22, -0.37, -0.75, -1.31 ps |
+| ff_cold | 677.3 ps | -0.24, +0.05, +0.14, -0.55 ps | -0.06, -0.05, -0.22, -0.35 ps |
+| ff_hot | 708.8 ps | -0.03, +0.28, +0.84, +0.60 ps | +0.15, +0.18, +0.47, +0.65 ps |
+
+Note that the straight line leaves 1.1 and 1.3 ps on bit 3 at the slow corners, above the 0.8 ps
+that the budget gives the line's gap after correction. The two slow corners' bit-3 gaps differ by
+2.7 ps at reference periods only 65 ps apart, and no smooth function of the reference period
+separates them, so a quadratic was not taken. At ss_hot the model's gap also holds the
+comparator's share, since its delay there follows the loop period and swing.
+
+The calibration bench applies the same formula to the sequencer's counts on the model's periods,
+and prints the raw figures beside the corrected ones. Over 20 seeds on commit fdb0d28
+(`signoff sim signoff/borlag.toml calibration --corner C`):
+
+| Corner | RMS delay error, corrected | Raw |
+|---|---|---|
+| tt | 0.85 to 2.40 ps | 1.37 to 3.01 ps |
+| ss_hot | 3.45 to 19.94 ps, 19 seeds | 4.99 to 21.76 ps, 19 seeds |
+
+At ss_hot seed 14's model loop does not settle on the comparator's table. Seed 9 reads 19.94 ps
+because its model loop reads every bit 12 to 16% above the bit's group delay (bit 3 at 125.7 ps
+against 108.0 ps), far beyond what a correction of the reference period can take out.
+
 ## Drawn cells
 
 The DPDT and SPDT are drawn in Magic and pass DRC and LVS in their own configurations
@@ -190,22 +260,25 @@ from. The plots are drawn from the GDS that `make layout` writes.
 The sequencer is placed and routed by the kit's stock OpenROAD flow (`make flow`). The flow
 repairs timing at the slow and fast Liberty corners together, and the figures below are timed one
 corner at a time on the routed netlist and its extracted parasitics, with a 5% derate early and
-late. clk is constrained at 5 ns and div_clk at 1.4 ns, the fastest divided loop.
+late. clk is constrained at 5 ns and div_clk at 1.4 ns, the fastest divided loop. The figures
+below come from `signoff sim signoff/borlag.toml flow` on commit fdb0d28, with rd_sel registered
+and the reference count on the read port.
 
 | Figure | Value |
 |---|---|
-| Standard cells (fill excluded) | 798 |
-| Cell area | 15,323 um2 |
-| Die | 214.5 um x 214.5 um, floorplanned for 40% core utilisation |
-| Setup slack, slow and fast | +0.094 ns and +0.618 ns |
-| Hold slack, slow and fast | +0.207 ns and +0.108 ns |
+| Standard cells (fill excluded) | 811 |
+| Cell area | 15,473 um2 |
+| Die | 216.5 um x 216.5 um, floorplanned for 40% core utilisation |
+| Setup slack, slow and fast | +0.123 ns and +0.868 ns |
+| Hold slack, slow and fast | +0.167 ns and +0.122 ns |
 | Routing and antenna violations | 0 and 0 |
-| Current at the calibration clock rates, routed | 2.90 mA |
-| Current at the same rates, unrouted estimate | 1.65 mA |
+| Current at the calibration clock rates, routed | 2.92 mA |
+| Current at the same rates, unrouted estimate | 1.69 mA |
 
 The line's controls and div_clk leave on the left edge, which faces the macro, and the
-controller's pins at the top. The worst setup path is the port path from rd_sel to rd_data, and
-the worst div_clk register path has +0.10 ns at the slow corner. The routed current is taken at the typical corner
+controller's pins at the top. The worst setup path is a div_clk register path of the block
+counter, and the path from the registered read select to rd_data has +0.91 ns at the slow corner.
+The routed current is taken at the typical corner
 with clk at 200 MHz and div_clk at 148 MHz (the tt reference loop of 846.8 ps divided by 8), with
 every net making 0.1 transitions a cycle and the control inputs static. It is an estimate, because
 the activity is assumed and not taken from a simulation. The calibration current row adds it to
