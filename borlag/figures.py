@@ -177,7 +177,8 @@ def loop_rows(values):
         from_period = values[f"bit_{bit}_loop_ps"]
         from_group_delay = values[f"bit_{bit}_gd_ps"]
         rows.append([bit, f"{values[f'frequency_{bit}_ghz']:.3f}", f"{from_period:.2f}",
-                     f"{from_group_delay:.2f}", f"{from_period - from_group_delay:+.2f}"])
+                     f"{from_group_delay:.2f}", f"{from_period - from_group_delay:+.2f}",
+                     f"{values[f'bit_{bit}_gap_ps']:+.2f}"])
     return rows
 
 
@@ -211,13 +212,13 @@ def plot_loop(values, waves, target):
     table_axis = figure.add_subplot(grid[:, 1])
     table_axis.axis("off")
     table = table_axis.table(cellText=loop_rows(values),
-                             colLabels=["bit", "GHz", "period", "group", "gap"],
+                             colLabels=["bit", "GHz", "period", "group", "gap", "corrected"],
                              loc="center", cellLoc="center")
     table.auto_set_font_size(False)
     table.set_fontsize(8)
     table.scale(1.0, 1.6)
     table_axis.set_title("Bit delay in ps from half the period change\n(period) against group delay at the\n"
-                         "bit state's loop frequency (group)", fontsize=9)
+                         "bit state's loop frequency (group), and the\ngap after the read-out correction", fontsize=9)
     figure.suptitle("Transistor loop at tt, extracted DPDT and SPDT", fontsize=10)
     figure.tight_layout()
     save(figure, target)

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
+from borlag.correction import correction_ps
 from borlag.data import MeasurementError, read_vectors
 from borlag.model import crossings, delays, mean_over, read_waveforms, swing, window
 from borlag.sparams import delay_at
@@ -164,13 +165,24 @@ def measure(folder, vdd):
     if len(loops) == len(STATES):
         values["startup_ns"] = max(loop["startup"] for loop in loops.values()) * 1e9
         errors = bit_errors(loops, responses)
-        for state, (from_periods, from_group_delay) in errors.items():
+        raw_gaps, gaps = [], []
+        for k, (state, (from_periods, from_group_delay)) in enumerate(errors.items()):
             values[f"bit_{state}_loop_ps"] = from_periods * 1e12
             values[f"bit_{state}_gd_ps"] = from_group_delay * 1e12
             comparator_part = ends[state]["comparator"] - ends["ref"]["comparator"]
             values[f"bit_{state}_comparator_ps"] = comparator_part * 1e12
             values[f"bit_{state}_line_ps"] = (from_periods - from_group_delay - comparator_part) * 1e12
-        values["bit_error_ps"] = max(abs(a - b) for a, b in errors.values()) * 1e12
+
+            # READ-OUT CORRECTION
+            raw_gap = (from_periods - from_group_delay) * 1e12
+            applied = correction_ps(k, values["period_ref_ps"])
+            values[f"bit_{state}_raw_gap_ps"] = raw_gap
+            values[f"bit_{state}_correction_ps"] = applied
+            values[f"bit_{state}_gap_ps"] = raw_gap - applied
+            raw_gaps.append(raw_gap)
+            gaps.append(raw_gap - applied)
+        values["raw_bit_error_ps"] = max(abs(gap) for gap in raw_gaps)
+        values["bit_error_ps"] = max(abs(gap) for gap in gaps)
         values["comparator_share_ps"] = max(abs(values[f"bit_{state}_comparator_ps"]) for state in STATES[1:])
     else:
         notes.append("startup_ns and bit_error_ps are not given, since a state has no steady loop")

@@ -97,9 +97,11 @@ def test_loop_rows_give_period_less_group():
         values[f"bit_{bit}_loop_ps"] = 12.5 * 2 ** k
         values[f"bit_{bit}_gd_ps"] = 12.5 * 2 ** k + 0.25 * (k + 1)
         values[f"frequency_{bit}_ghz"] = 1.0
+        values[f"bit_{bit}_gap_ps"] = 0.1 * k
     rows = figures.loop_rows(values)
     assert [row[0] for row in rows] == ["b0", "b1", "b2", "b3"]
     assert [row[4] for row in rows] == ["-0.25", "-0.50", "-0.75", "-1.00"]
+    assert [row[5] for row in rows] == ["+0.00", "+0.10", "+0.20", "+0.30"]
 
 
 # PLOTS

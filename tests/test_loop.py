@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from borlag import loop
+from borlag import correction, loop
 from borlag.data import MeasurementError
 
 VDD = 1.2
@@ -106,11 +106,18 @@ def write_case(folder, errors, dead=(), comparator=None):
         write_delay(folder, state, REFERENCE_DELAY + delay)
 
 
+@pytest.fixture(autouse=True)
+def no_correction(monkeypatch):
+    """A zero correction, so that the gaps of a case are its own errors."""
+    monkeypatch.setattr(loop, "correction_ps", lambda bit, reference_period_ps: 0.0)
+
+
 def test_exact_periods_give_no_error(tmp_path):
     write_case(tmp_path, {})
     values, notes = loop.measure(tmp_path, VDD)
     assert values["states_oscillating"] == 5
     assert values["bit_error_ps"] == pytest.approx(0.0, abs=0.05)
+    assert values["raw_bit_error_ps"] == pytest.approx(0.0, abs=0.05)
     assert values["bit_b3_loop_ps"] == pytest.approx(100.0, abs=0.05)
     assert values["period_ref_ps"] == pytest.approx(260.0, abs=0.05)
     assert values["startup_ns"] < 1.0
@@ -154,6 +161,37 @@ def test_worst_bit_error_in_either_order(tmp_path, errors, worst):
     write_case(tmp_path, errors)
     values, _ = loop.measure(tmp_path, VDD)
     assert values["bit_error_ps"] == pytest.approx(worst, abs=0.05)
+
+
+def test_each_gap_is_corrected_at_the_reference_period(tmp_path, monkeypatch):
+    calls = []
+
+    def known(bit, reference_period_ps):
+        calls.append((bit, reference_period_ps))
+        return 0.4 * (bit + 1)
+
+    monkeypatch.setattr(loop, "correction_ps", known)
+    errors = {"b0": 0.5e-12, "b1": 0.8e-12, "b2": 1.2e-12, "b3": 2.5e-12}
+    write_case(tmp_path, errors)
+    values, _ = loop.measure(tmp_path, VDD)
+    for k, state in enumerate(loop.STATES[1:]):
+        assert values[f"bit_{state}_raw_gap_ps"] == pytest.approx(errors[state] * 1e12, abs=0.05)
+        assert values[f"bit_{state}_correction_ps"] == pytest.approx(0.4 * (k + 1))
+        assert values[f"bit_{state}_gap_ps"] == pytest.approx(errors[state] * 1e12 - 0.4 * (k + 1), abs=0.05)
+    assert [bit for bit, _ in calls] == [0, 1, 2, 3]
+    assert all(period == pytest.approx(values["period_ref_ps"]) for _, period in calls)
+    assert values["raw_bit_error_ps"] == pytest.approx(2.5, abs=0.05)
+    assert values["bit_error_ps"] == pytest.approx(0.9, abs=0.05)
+
+
+def test_the_committed_correction_is_applied(tmp_path, monkeypatch):
+    monkeypatch.undo()
+    write_case(tmp_path, {})
+    values, _ = loop.measure(tmp_path, VDD)
+    for k, state in enumerate(loop.STATES[1:]):
+        expected = correction.correction_ps(k, values["period_ref_ps"])
+        assert values[f"bit_{state}_correction_ps"] == pytest.approx(expected)
+        assert values[f"bit_{state}_gap_ps"] == pytest.approx(values[f"bit_{state}_raw_gap_ps"] - expected)
 
 
 def test_a_dead_state_is_counted_and_reported(tmp_path):
