@@ -151,8 +151,8 @@ ss_hot, where one more seed's model loop does not settle on its comparator table
 raw period differences. The bench now reads the reference count as well and applies the read-out
 formula of the datasheet, which subtracts from each bit a correction that is a straight line in the
 reference period, fitted to the model's loop at the five corners (`make correction`, table in
-`model/correction.toml`). On commit fdb0d28 the corrected error is 0.85 to 2.40 ps at tt (raw 1.37
-to 3.01 ps) and 3.45 to 19.94 ps at ss_hot (raw 4.99 to 21.76 ps), with the same seed at ss_hot
+`model/correction.toml`). On commit 1464d39 the corrected error is 0.83 to 1.87 ps at tt (raw 1.39
+to 2.56 ps) and 3.10 to 20.23 ps at ss_hot (raw 4.81 to 22.25 ps), with the same seed at ss_hot
 giving no figure. The sequencer rows were run at tt by `signoff sim`.
 
 ## Sequencer layout

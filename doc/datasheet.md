@@ -197,10 +197,10 @@ delay. With gate_short the gate is 8 divided cycles, so the counts are 78.1 ps a
 
 | Bit | a_k | s_k | Worst residual at the five corners |
 |---|---|---|---|
-| 0 | -0.081 ps | +0.314 ps/ns | 0.22 ps |
-| 1 | +0.098 ps | -0.007 ps/ns | 0.37 ps |
-| 2 | +0.438 ps | +0.257 ps/ns | 0.75 ps |
-| 3 | +1.315 ps | +4.687 ps/ns | 1.31 ps |
+| 0 | -0.069 ps | +0.341 ps/ns | 0.22 ps |
+| 1 | +0.143 ps | +0.026 ps/ns | 0.39 ps |
+| 2 | +0.520 ps | +0.366 ps/ns | 0.76 ps |
+| 3 | +1.429 ps | +4.893 ps/ns | 1.34 ps |
 
 The correction is taken from the line model's transient loop at the five corners, timed at the
 sense crossings as the transistor loop is, and no transistor loop run enters it. At each corner
@@ -213,34 +213,36 @@ minutes on two cores. The reference period follows the corner and the comparator
 must be generated again whenever the comparator or the line changes.
 
 The gaps and residuals below come from the model runs that made the present table (commit
-fdb0d28).
+846dd8f).
 
 | Corner | Reference period | Gap, bits 0 to 3 | Residual, bits 0 to 3 |
 |---|---|---|---|
-| tt | 828.7 ps | -0.21, -0.01, +0.22, +0.41 ps | -0.07, -0.11, -0.18, -0.10 ps |
-| ss_hot | 1137.2 ps | +0.16, +0.44, +1.14, +3.08 ps | +0.20, +0.34, +0.67, +1.12 ps |
-| ss_cold | 1072.6 ps | -0.27, -0.27, -0.29, +0.34 ps | -0.22, -0.37, -0.75, -1.31 ps |
-| ff_cold | 677.3 ps | -0.24, +0.05, +0.14, -0.55 ps | -0.06, -0.05, -0.22, -0.35 ps |
-| ff_hot | 708.8 ps | -0.03, +0.28, +0.84, +0.60 ps | +0.15, +0.18, +0.47, +0.65 ps |
+| tt | 830.3 ps | -0.20, +0.04, +0.29, +0.51 ps | -0.07, -0.10, -0.17, -0.08 ps |
+| ss_hot | 1139.2 ps | +0.18, +0.50, +1.25, +3.25 ps | +0.21, +0.36, +0.68, +1.14 ps |
+| ss_cold | 1074.5 ps | -0.27, -0.25, -0.21, +0.45 ps | -0.22, -0.39, -0.76, -1.34 ps |
+| ff_cold | 678.5 ps | -0.24, +0.08, +0.17, -0.51 ps | -0.06, -0.06, -0.24, -0.36 ps |
+| ff_hot | 710.1 ps | -0.02, +0.33, +0.91, +0.66 ps | +0.15, +0.19, +0.49, +0.65 ps |
 
 Note that the straight line leaves 1.1 and 1.3 ps on bit 3 at the slow corners, above the 0.8 ps
 that the budget gives the line's gap after correction. The two slow corners' bit-3 gaps differ by
-2.7 ps at reference periods only 65 ps apart, and no smooth function of the reference period
+2.8 ps at reference periods only 65 ps apart, and no smooth function of the reference period
 separates them, so a quadratic was not taken. At ss_hot the model's gap also holds the
 comparator's share, since its delay there follows the loop period and swing.
 
-The calibration bench applies the same formula to the sequencer's counts on the model's periods,
-and prints the raw figures beside the corrected ones. Over 20 seeds on commit fdb0d28
+The transistor loop bench subtracts the same correction at its own measured reference period.
+Its bit_error_ps is the worst corrected gap, and raw_bit_error_ps the worst gap before the
+correction. The calibration bench applies the formula to the sequencer's counts on the model's
+periods, and prints the raw figures beside the corrected ones. Over 20 seeds on commit 1464d39
 (`signoff sim signoff/borlag.toml calibration --corner C`):
 
 | Corner | RMS delay error, corrected | Raw |
 |---|---|---|
-| tt | 0.85 to 2.40 ps | 1.37 to 3.01 ps |
-| ss_hot | 3.45 to 19.94 ps, 19 seeds | 4.99 to 21.76 ps, 19 seeds |
+| tt | 0.83 to 1.87 ps | 1.39 to 2.56 ps |
+| ss_hot | 3.10 to 20.23 ps, 19 seeds | 4.81 to 22.25 ps, 19 seeds |
 
-At ss_hot seed 14's model loop does not settle on the comparator's table. Seed 9 reads 19.94 ps
-because its model loop reads every bit 12 to 16% above the bit's group delay (bit 3 at 125.7 ps
-against 108.0 ps), far beyond what a correction of the reference period can take out.
+At ss_hot seed 14's model loop does not settle on the comparator's table. Seed 9 reads 20.23 ps
+because its model loop reads every bit 14 to 17% above the bit's group delay (bit 3 at 126.0 ps
+against 107.9 ps), far beyond what a correction of the reference period can take out.
 
 ## Drawn cells
 
