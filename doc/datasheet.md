@@ -231,7 +231,17 @@ comparator's share, since its delay there follows the loop period and swing.
 
 The transistor loop bench subtracts the same correction at its own measured reference period.
 Its bit_error_ps is the worst corrected gap, and raw_bit_error_ps the worst gap before the
-correction. The calibration bench applies the formula to the sequencer's counts on the model's
+correction. At tt on commit 245638f (`signoff sim signoff/borlag.toml loop --corner tt`, reference
+period 838.2 ps) they are 0.23 and 0.66 ps.
+
+| Bit | Raw gap | Correction | Corrected gap |
+|---|---|---|---|
+| 0 | -0.35 ps | -0.12 ps | -0.23 ps |
+| 1 | +0.29 ps | +0.14 ps | +0.15 ps |
+| 2 | +0.61 ps | +0.46 ps | +0.15 ps |
+| 3 | +0.66 ps | +0.64 ps | +0.02 ps |
+
+The calibration bench applies the formula to the sequencer's counts on the model's
 periods, and prints the raw figures beside the corrected ones. Over 20 seeds on commit 1464d39
 (`signoff sim signoff/borlag.toml calibration --corner C`):
 
