@@ -162,14 +162,14 @@ constraints in `flow/seq/`) with clk at 5 ns and div_clk at 1.4 ns, repaired at 
 Liberty corners together. The flow bench then times the routed netlist one corner at a time with
 its extracted parasitics and a 5% derate early and late. The line's controls and div_clk leave on the edge that faces the macro, and the
 controller's pins at the top. rd_sel is registered, so the read path starts at a flop. With
-the reference count on the read port (commit fdb0d28, `signoff sim signoff/borlag.toml flow`) it
+the reference count on the read port (commit 2ae028a, `signoff sim signoff/borlag.toml flow`) it
 gives 811 cells (15,473 um2) on a 216.5 um square die, +0.123 ns of setup slack at the slow corner
 (a div_clk register path, with +0.91 ns from the read select to rd_data), +0.122 ns of hold slack
 at the fast corner, and no routing or antenna violation. The run
 takes about 2.5 minutes on two threads, and the flow bench starts it during
 `signoff run`, beside the whole bench, so that `make all` does not wait for it. The whole bench
 reads the routed current from the same run. The planted fault `seq_binary_block_counter` puts a
-plain binary block counter back, whose carry chain gives -0.040 ns at the slow corner.
+plain binary block counter back, whose carry chain gives -0.034 ns at the slow corner (`make flow` with the patch applied).
 
 ## Drawn core
 

@@ -273,7 +273,7 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow (`make flow`
 repairs timing at the slow and fast Liberty corners together, and the figures below are timed one
 corner at a time on the routed netlist and its extracted parasitics, with a 5% derate early and
 late. clk is constrained at 5 ns and div_clk at 1.4 ns, the fastest divided loop. The figures
-below come from `signoff sim signoff/borlag.toml flow` on commit fdb0d28, with rd_sel registered
+below come from `signoff sim signoff/borlag.toml flow` on commit 2ae028a, with rd_sel registered
 and the reference count on the read port.
 
 | Figure | Value |
