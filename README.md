@@ -169,7 +169,8 @@ at the fast corner, and no routing or antenna violation. The run
 takes about 2.5 minutes on two threads, and the flow bench starts it during
 `signoff run`, beside the whole bench, so that `make all` does not wait for it. The whole bench
 reads the routed current from the same run. The planted fault `seq_binary_block_counter` puts a
-plain binary block counter back, whose carry chain gives -0.034 ns at the slow corner (`make flow` with the patch applied).
+plain binary block counter back, whose carry chain gives -0.034 ns at the slow corner (`make flow`
+with the patch applied).
 
 ## Drawn core
 
