@@ -241,6 +241,10 @@ period 838.2 ps) they are 0.23 and 0.66 ps.
 | 2 | +0.61 ps | +0.46 ps | +0.15 ps |
 | 3 | +0.66 ps | +0.64 ps | +0.02 ps |
 
+At ss_hot (same command on commit c68919d, reference period 1177.4 ps) they are 6.77 and 9.07 ps,
+with bit 3 corrected by 2.30 ps. Most of that gap is the comparator's, whose delay there still
+follows the state, and the correction does not cover it.
+
 The calibration bench applies the formula to the sequencer's counts on the model's
 periods, and prints the raw figures beside the corrected ones. Over 20 seeds on commit 1464d39
 (`signoff sim signoff/borlag.toml calibration --corner C`):
