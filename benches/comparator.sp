@@ -1,8 +1,13 @@
-Borlag comparator delay against input amplitude and loop frequency
+Borlag comparator delay with the loop's own sense waveforms, and its change with state, amplitude and frequency
 
-.param amp_mv = 32
-.param period_ps = 775
-.param edge_ps = 50
+.param swing_mv = 40
+.param period_ps = 1000
+.param rise_ps = 50
+.param fall_ps = 50
+
+* CORNER PROBE
+* The control section reads vdd from this resistor and the temperature from $temp.
+Rcorner corner_probe 0 {1000 * vdd}
 
 * SUPPLIES
 * vdd feeds the comparator alone, so its current can be read.
@@ -18,11 +23,13 @@ Vcal cal_s 0 {vdd}
 Rcal cal_s cal 1k
 
 * SENSE
-* The far end of the line is a 50 ohm source into the output SPDT's calibration termination.
-* The source rests at its mean before the first edge, so the coupled threshold starts settled.
-Vmean source mid1 {2.4e-3 * amp_mv}
-Vup mid1 mid2 pulse(0 {2.4e-3 * amp_mv} 1n {1e-12 * edge_ps} {1e-12 * edge_ps} {1e-12 * (period_ps / 2 - edge_ps)} {1e-12 * period_ps})
-Vdown mid2 0 pulse(0 {-2.4e-3 * amp_mv} {1n + 0.5e-12 * period_ps} {1e-12 * edge_ps} {1e-12 * edge_ps} {1e-12 * (period_ps / 2 - edge_ps)} {1e-12 * period_ps})
+* The far end of the line is a 50 ohm source into the output SPDT's calibration termination,
+* which passes 0.417 of the source's swing to the sense node. The source rests at its mean
+* before the first edge, so the coupled threshold starts settled. Edges are linear, and
+* their full length is the loop's 20 to 80% time over 0.6.
+Vmean source mid1 {1.2e-3 * swing_mv}
+Vup mid1 mid2 pulse(0 {1.2e-3 * swing_mv} 1n {rise_ps / 0.6e12} {fall_ps / 0.6e12} {period_ps / 2e12 - rise_ps / 0.6e12} {period_ps * 1e-12})
+Vdown mid2 0 pulse(0 {-1.2e-3 * swing_mv} {1n + period_ps / 2e12} {fall_ps / 0.6e12} {rise_ps / 0.6e12} {period_ps / 2e12 - fall_ps / 0.6e12} {period_ps * 1e-12})
 Rsource source line_out 50
 Xout out_c line_out out_b sense_a sense_b out_sel cal vaux 0 spdt
 Rout_b out_b 0 50
@@ -50,97 +57,158 @@ X2 clk_out div_en div_clk vaux 0 tspc_div8
 set num_threads=1
 save vdd sense_a drive_a clk_out i(Vdd)
 
+* LOOP WAVEFORMS AT EACH CORNER
+* Sense swing (mV), 20 to 80% rise and fall (ps) and period (ps) of the reference and bit-3
+* loops, from the loop bench at each corner on commit b4864aa (`signoff sim signoff/borlag.toml
+* loop --corner CORNER`). A corner crossing takes the corner of its own supply and temperature.
+let corner_vdd = @rcorner[resistance] / 1000
+let corner_temp = $temp
+let found = 0
+if corner_temp > 20 and corner_temp < 30
+  compose ref_wave values 63.4 41.2 58.0 844.9
+  compose bit3_wave values 56.7 42.6 61.2 1050.3
+  let found = 1
+end
+if corner_temp > 100 and corner_vdd < 1.2
+  compose ref_wave values 41.9 56.8 82.1 1188.0
+  compose bit3_wave values 39.0 61.3 92.2 1421.4
+  let found = 1
+end
+if corner_temp < 0 and corner_vdd < 1.2
+  compose ref_wave values 41.6 45.7 68.9 1109.4
+  compose bit3_wave values 37.9 48.4 77.8 1335.3
+  let found = 1
+end
+if corner_temp < 0 and corner_vdd > 1.2
+  compose ref_wave values 85.6 35.7 49.9 686.1
+  compose bit3_wave values 76.0 36.7 50.1 879.4
+  let found = 1
+end
+if corner_temp > 100 and corner_vdd > 1.2
+  compose ref_wave values 80.1 39.4 54.3 720.0
+  compose bit3_wave values 71.6 40.5 54.8 914.3
+  let found = 1
+end
+if found = 0
+  echo "error: no loop waveforms for $temp C and vdd $&corner_vdd"
+  quit 1
+end
+
 * DELAY, EACH CASE
-* The bit-3 and reference loops run at periods of 982 and 775 ps at tt, and their sense
-* swings are 58 and 65 mV with edges of 30 ps (20 to 80%). Each case settles for 3 ns,
-* then the delay from the sense crossing its mean to the drive crossing the middle of its
-* swing is averaged over four rising and four falling inputs.
-foreach period 982 775
-  foreach amp 23 32 45
-    alterparam period_ps = $period
-    alterparam amp_mv = $amp
-    reset
-    let t_settle = 3e-9
-    let t_stop = t_settle + 5 * $period * 1e-12
-    tran 0.5p $&t_stop 0 1p
-    let window_end = t_settle + 4 * $period * 1e-12
-    let sense_mean = -1
-    let sense_low = -1
-    let sense_high = -1
-    let drive_low = -1
-    let drive_high = -1
-    let clk_low = -1
-    let clk_high = -1
-    meas tran sense_mean avg v(sense_a) from=$&t_settle to=$&window_end
-    meas tran sense_low min v(sense_a) from=$&t_settle to=$&window_end
-    meas tran sense_high max v(sense_a) from=$&t_settle to=$&window_end
-    meas tran drive_low min v(drive_a) from=$&t_settle to=$&window_end
-    meas tran drive_high max v(drive_a) from=$&t_settle to=$&window_end
-    meas tran clk_low min v(clk_out) from=$&t_settle to=$&window_end
-    meas tran clk_high max v(clk_out) from=$&t_settle to=$&window_end
-    if sense_mean < 0 or drive_high <= drive_low
-      echo "error: no sense mean or drive swing at $amp mV, $period ps"
+* Each state's waveform is run at its own swing and 3 dB either side, and the bit-3
+* waveform once more at the reference period. Each case settles for 3 ns, then the delay
+* from the sense crossing its mean to the drive crossing the middle of its swing is
+* averaged over four rising and four falling inputs.
+* Cases 1 to 3 are the reference at low, its own and high swing, 4 to 6 the same for bit 3,
+* and 7 the bit-3 waveform at the reference period.
+set names = ( ref_low ref_mid ref_high bit3_low bit3_mid bit3_high bit3_fast )
+foreach case 1 2 3 4 5 6 7
+  set name = $names[$case]
+  let wave = ref_wave
+  if $case > 3
+    let wave = bit3_wave
+  end
+  let period = wave[3]
+  if $case = 7
+    let period = ref_wave[3]
+  end
+  let swing = wave[0]
+  if $case = 1 or $case = 4
+    let swing = wave[0] / sqrt(2)
+  end
+  let swing_3 = wave[0] * sqrt(2)
+  if $case = 3 or $case = 6
+    let swing = swing_3
+  end
+  let rise = wave[1]
+  let fall = wave[2]
+  alterparam swing_mv = $&swing
+  alterparam rise_ps = $&rise
+  alterparam fall_ps = $&fall
+  alterparam period_ps = $&period
+  reset
+  let t_settle = 3e-9
+  let t_stop = t_settle + 5 * period * 1e-12
+  tran 0.5p $&t_stop 0 1p
+  let window_end = t_settle + 4 * period * 1e-12
+  let sense_mean = -1
+  let sense_low = -1
+  let sense_high = -1
+  let drive_low = -1
+  let drive_high = -1
+  let clk_low = -1
+  let clk_high = -1
+  meas tran sense_mean avg v(sense_a) from=$&t_settle to=$&window_end
+  meas tran sense_low min v(sense_a) from=$&t_settle to=$&window_end
+  meas tran sense_high max v(sense_a) from=$&t_settle to=$&window_end
+  meas tran drive_low min v(drive_a) from=$&t_settle to=$&window_end
+  meas tran drive_high max v(drive_a) from=$&t_settle to=$&window_end
+  meas tran clk_low min v(clk_out) from=$&t_settle to=$&window_end
+  meas tran clk_high max v(clk_out) from=$&t_settle to=$&window_end
+  if sense_mean < 0 or drive_high <= drive_low
+    echo "error: no sense mean or drive swing in case $name"
+    quit 1
+  end
+  if clk_high - clk_low < 0.8 * v(vdd)[0]
+    echo "error: clk_out swings less than 80% of vdd in case $name"
+    quit 1
+  end
+  let drive_middle = (drive_low + drive_high) / 2
+  let total = 0
+  foreach edge 1 2 3 4
+    let t_in = -1
+    let t_out = -1
+    meas tran t_in when v(sense_a)=$&sense_mean rise=$edge td=$&t_settle
+    meas tran t_out when v(drive_a)=$&drive_middle fall=1 td=$&t_in
+    if t_in < 0 or t_out < t_in
+      echo "error: no drive fall for rising input $edge in case $name"
       quit 1
     end
-    if clk_high - clk_low < 0.8 * v(vdd)[0]
-      echo "error: clk_out swings less than 80% of vdd at $amp mV, $period ps"
+    let total = total + t_out - t_in
+    let t_in = -1
+    let t_out = -1
+    meas tran t_in when v(sense_a)=$&sense_mean fall=$edge td=$&t_settle
+    meas tran t_out when v(drive_a)=$&drive_middle rise=1 td=$&t_in
+    if t_in < 0 or t_out < t_in
+      echo "error: no drive rise for falling input $edge in case $name"
       quit 1
     end
-    let drive_middle = (drive_low + drive_high) / 2
-    let total = 0
-    foreach edge 1 2 3 4
-      let t_in = -1
-      let t_out = -1
-      meas tran t_in when v(sense_a)=$&sense_mean rise=$edge td=$&t_settle
-      meas tran t_out when v(drive_a)=$&drive_middle fall=1 td=$&t_in
-      if t_in < 0 or t_out < t_in
-        echo "error: no drive fall for rising input $edge at $amp mV, $period ps"
-        quit 1
-      end
-      let total = total + t_out - t_in
-      let t_in = -1
-      let t_out = -1
-      meas tran t_in when v(sense_a)=$&sense_mean fall=$edge td=$&t_settle
-      meas tran t_out when v(drive_a)=$&drive_middle rise=1 td=$&t_in
-      if t_in < 0 or t_out < t_in
-        echo "error: no drive rise for falling input $edge at $amp mV, $period ps"
-        quit 1
-      end
-      let total = total + t_out - t_in
+    let total = total + t_out - t_in
+  end
+  let delay = total / 8 * 1e12
+  let sense_swing_mv = (sense_high - sense_low) * 1e3
+  let drive_swing_mv = (drive_high - drive_low) * 1e3
+  echo "delay_{$name}_ps = $&delay"
+  echo "sense_swing_{$name}_mv = $&sense_swing_mv"
+  echo "drive_swing_{$name}_mv = $&drive_swing_mv"
+  set delay_{$case} = "$&delay"
+  if $case = 2
+    let idd = 1
+    meas tran idd avg i(Vdd) from=$&t_settle to=$&window_end
+    if idd >= 0
+      echo "error: no supply current"
+      quit 1
     end
-    let delay = total / 8 * 1e12
-    let drive_swing_mv = (drive_high - drive_low) * 1e3
-    let sense_swing_mv = (sense_high - sense_low) * 1e3
-    echo "delay_{$amp}mv_{$period}ps = $&delay"
-    echo "sense_swing_{$amp}mv_{$period}ps_mv = $&sense_swing_mv"
-    echo "drive_swing_{$amp}mv_{$period}ps_mv = $&drive_swing_mv"
-    set delay_{$amp}_{$period} = "$&delay"
-    if $period = 775 and $amp = 32
-      let idd = 1
-      meas tran idd avg i(Vdd) from=$&t_settle to=$&window_end
-      if idd >= 0
-        echo "error: no supply current"
-        quit 1
-      end
-      let idd_ma = -idd * 1e3
-      print idd_ma
-    end
+    let idd_ma = -idd * 1e3
+    print idd_ma
   end
 end
 
 * FIGURES
-let bit3_low = $delay_23_982
-let bit3_mid = $delay_32_982
-let bit3_high = $delay_45_982
-let ref_low = $delay_23_775
-let ref_mid = $delay_32_775
-let ref_high = $delay_45_775
-let bit3_change = max(abs(bit3_low - bit3_mid), abs(bit3_mid - bit3_high))
+let ref_low = $delay_1
+let ref_mid = $delay_2
+let ref_high = $delay_3
+let bit3_low = $delay_4
+let bit3_mid = $delay_5
+let bit3_high = $delay_6
+let bit3_fast = $delay_7
 let ref_change = max(abs(ref_low - ref_mid), abs(ref_mid - ref_high))
-let delay_change_amp_ps = max(bit3_change, ref_change)
-let delay_change_freq_ps = abs(ref_mid - bit3_mid)
+let bit3_change = max(abs(bit3_low - bit3_mid), abs(bit3_mid - bit3_high))
+let delay_change_amp_ps = max(ref_change, bit3_change)
+let delay_change_freq_ps = abs(bit3_fast - bit3_mid)
+let delay_change_state_ps = abs(bit3_mid - ref_mid)
 let delay_ps = ref_mid
-print delay_ps delay_change_amp_ps delay_change_freq_ps
+print delay_ps delay_change_state_ps delay_change_amp_ps delay_change_freq_ps
 .endc
 
 .end

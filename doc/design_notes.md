@@ -305,6 +305,156 @@ netlists. Every AC row is met at every corner.
   follows the sense mean while the loop starts. All ten samples start both states at ss_hot,
   with offsets of -2.1 to 9.4 mV (same command).
 
+### Settled comparator with an NMOS drive
+The notes from here to "Start-up with mismatch at ss_hot" record one redesign, which was not
+kept. It had four resistor-loaded pairs, two mirror-loaded converters into equal three-inverter
+chains, NMOS steering with static NMOS arm selects, a drive held by an amplifier at 0.4 vdd over
+an rppd, a 110 ns input coupling and a start window cleared while disabled. Its best loop runs
+read bit_error_ps 3.55 at tt and 19.20 at ss_hot, with bit-3 comparator parts of 5.16 and
+21.13 ps, and five of ten mismatch samples started neither loop at ss_hot (`signoff sim
+signoff/borlag.toml loop --corner CORNER`, and the startup bench with `--samples 10`). The
+four-pair chain with its CMOS drive stays, with the coupling and start window of "Coupling and
+start window on the four-pair chain".
+
+### PMOS steering from a 6 mA tail
+- Failed: the first draft of the settled comparator steered a 6 mA PMOS tail with three
+  96 um PMOS devices (drive a, drive b and dump). At ss_hot the tail's drain sat at 0.88 V,
+  leaving the tail 0.2 V, and the drive plateau was 0.113 V into the 25 ohm load (4.5 mA)
+  against 0.163 V at tt (a block run of the comparator bench's circuit at 830 and 1040 ps,
+  outside signoff).
+- Cause: a PMOS steering device whose drain sits at the 0.15 V near end needs its source
+  about 0.7 V up at ss_hot, which the tail cannot spare at 1.08 V.
+- Fix: NMOS steering with the gate at full CMOS swing. The tail's drain then sits about
+  0.3 V up at every corner, and the arm is chosen by a static NMOS below the steering device.
+
+### Reference amplifier on the tail's gate
+- Failed: with the reference amplifier driving the 6 mA tail's gate directly, the drive had
+  not started 3 ns after enable at tt, and vbp was still at 0.73 V (same block run with the
+  comparator enabled at 0.2 ns).
+- Cause: the amplifier's 30 uA tail slews the 1.5 pF of the tail's gate at about 20 mV/ns.
+- Fix: the amplifier drives only two small PMOS gates, and the tail mirrors a PMOS diode
+  fed by a copy of the reference.
+
+### Slow bias at enable
+- Failed: the first loop run of the new comparator read startup_ns 31.2 at tt and 38.5 at
+  ss_cold. The first full-swing edge came 6.2 ns after cal at tt, and the reference period
+  drifted from 1114 to 1041 ps over the 70 ns run (`signoff sim signoff/borlag.toml loop
+  --corner tt`, reference state).
+- Cause: three slow nodes. The amplifier's reference divider carried a 0.15 pF filter, vbp
+  and vbn slewed from the rails with 150 and 50 uA into about 1 and 0.3 pF, and vgb took
+  the precharge of both 0.86 pF coupling capacitors through a 50 uA diode, which moved the
+  first pair's common mode for about 20 ns.
+- Fix: no filter on the reference, kick capacitors from two enable inverters on vbp and vbn,
+  and a start-window branch four times larger at the same density on vgb. The loop then
+  settled 7.9 ns after cal at tt, 11.9 ns at ss_cold and 13.6 ns at ss_hot (same command at
+  each corner), with a 3 kohm fast coupling path at the time.
+
+### Comparator part that follows the period at ss_hot
+- Failed: with the settled bias, row bit_delay_accuracy read 10.28 ps at ss_hot and the
+  comparator's part of the bits was 2.24, 4.31, 6.30 and 13.01 ps for bits 0 to 3. Bit 0
+  changes the sense swing by 0.8 mV and its edges by under 1 ps, but its period by 30 ps.
+  The bit-3 loop at 0.60 GHz gave only four divided periods after settling in the 70 ns run,
+  so states_oscillating read 4 (`signoff sim signoff/borlag.toml loop --corner ss_hot`).
+  ss_cold read 2.17 ps, tt 1.73 ps and ff_hot 1.38 ps (same command), with bit-3 comparator
+  parts of 5.12, 4.10 and 3.66 ps.
+- Cause: not settled. A block run at ss_hot with one sense swing and edge gave 662.39,
+  662.09 and 661.43 ps at periods of 1415, 1445 and 1750 ps (outside signoff), so the
+  comparator alone hardly follows the period, and the loop's part comes with the sense
+  waveform that each state presents.
+- Fix: none kept. 1 pF on vbn, 2 pF on vbp and a weak pull-down in the last inverter of
+  each chain made it worse. The bias then settled about 18 ns after enable at the slow
+  corners, and the slow turn-off of the dump split the 6 mA for about 150 ps, so the drive
+  rose in two steps. ss_hot read 18.68 ps with no state dividing exactly, startup_ns read
+  43.2 at ss_hot and 26.4 at tt, and ss_cold kept no steady loop (same command). The chains
+  lost two inverters each, which brings the slowest loop back into the accepted range.
+
+### Near-end swing at the fast corners
+- Failed: with the tail at 27 times its diode, the near end peaked at 237 mV at ff_cold
+  against 181 mV at tt and 138 mV at ss_hot, over the 200 mV budget (`signoff sim
+  signoff/borlag.toml loop --corner CORNER`, reference state). The bit-2 and bit-3 loops at
+  ss_hot did not divide exactly, since their periods of 1.51 and 1.64 ns left four divided
+  periods after settling in the 70 ns run (same command).
+- Cause: the drive follows 0.4 vdd over an rppd, so it rises with vdd at the fast corners,
+  and the steering gates cross near vdd / 2, where both NMOS devices are nearly off. The
+  tail charged td for 20 to 40 ps and then emptied it into the near end, a spike of 25%
+  of the plateau at tt and 33% at ff_cold in the block run. At ss_hot the NOR gates at the
+  head of each chain took 100 to 125 ps a stage.
+- Fix: the tail at 22 times its diode, 1.5 pF on td, and chains of three inverters with a
+  fan-out of about three, with xa and xb held high while disabled in place of the NOR
+  gates. The block run then gave spikes of 14% at tt and 19% at ff_cold, and a delay of
+  501 ps at ss_hot against 562 ps.
+
+### Comparator part with the 4.7 mA drive
+- Failed: with the tail at 22 times its diode and chains of three inverters, row
+  bit_delay_accuracy read 2.48 ps at tt, 14.45 ps at ss_hot, 0.56 ps at ff_cold and 2.22 ps
+  at ff_hot. The comparator's part of bit 3 was 4.20, 16.42, 3.02 and 4.88 ps, and of bit 0
+  0.58, 2.90, 1.00 and 0.49 ps. The near end peaked at 148, 114, 191 and 187 mV, and the
+  bit-3 loop at ss_hot again left too few divided periods after a 16 ns start
+  (`signoff sim signoff/borlag.toml loop --corner CORNER`).
+- Cause: the smaller drive lowered the sense swing by 16%, and at ss_hot the bit-3 sense
+  rises in 59 ps against 52 ps in the reference loop. The comparator's four pairs are
+  still linear at these swings, and their lag of about 170 ps at ss_hot (block run,
+  outside signoff) is three times the sense edge, so the crossing follows the edge and
+  the swing. The first full-swing edge came 7.2 ns after cal at ss_hot, because the
+  reference amplifier and vbn took 5 to 8 ns to settle.
+- Fix: none kept for the state delay. A kick on vg, a larger kick on vbn and a 7 ns start
+  window settle the bias within about 3 ns at tt, and pair tails 1.5 times larger cut the
+  delay at ss_hot from 501 to 447 ps in the block run, which brings the slowest loop back
+  into the accepted range.
+
+### Short start window at ss_hot
+- Failed: with a 7 ns start window and a 2.6 ns fast coupling, the ss_hot loop gave two
+  full-swing edges 2.3 and 3.7 ns after cal, stopped, and started again only when the
+  window closed at 12.7 ns, so startup_ns read 16.5 and the bit-3 loop again left too few
+  divided periods (`signoff sim signoff/borlag.toml loop --corner ss_hot`). tt, ff_cold and
+  ff_hot settled 5.7, 2.4 and 4.9 ns after cal (same command).
+- Cause: the kicks start the loop while the bias still moves, and a 2.6 ns coupling lets
+  the threshold follow the sense mean closely enough to stall the loop when it slows.
+- Fix: the window went back to 11 ns with the 6 kohm fast path, and the kicks stay. The
+  stall at ss_hot remained (next note).
+
+### Start-up with mismatch at ss_hot
+- Failed: with the 11 ns start window, samples 2 to 6 of ten started neither the reference
+  nor the bit-3 loop at ss_hot, and the offsets read -1.3 to -7.5 mV, all negative
+  (`signoff sim signoff/borlag.toml startup --corner ss_hot --samples 10 -j 2`). The nominal
+  ss_hot loop gave two full-swing edges 2.3 and 3.7 ns after cal and then rested until
+  12.0 ns, so startup_ns read 16.8 and the bit-3 loop left too few divided periods
+  (`signoff sim signoff/borlag.toml loop --corner ss_hot`).
+- Cause: a run of sample 2 with the internal nodes saved shows the first-pair gates still
+  0.17 V above vgb 12 ns after enable. They are precharged to vdd, and the 1 um PMOS
+  switch of the fast path adds about 6 kohm at ss_hot, so the fast coupling takes about
+  11 ns there instead of 5 ns. The comparator meanwhile settles with the drive half on,
+  as the reference and the tails are still short of their currents.
+- Fix: none kept. Without the kick on vg all of samples 1 to 4 failed, and 4 um switches
+  with 3 kohm and the kick failed them too (same command with --samples 4). The precharge
+  of the gates to vdd and the slow reference amplifier at ss_hot are the next things to
+  change.
+
+### Six milliamp drive on the four-pair chain
+- Failed: the four-pair chain with its steering tail widened to 6 mA, a 80 ns input coupling
+  and the window's capacitor cleared while disabled read bit_error_ps 6.61 at ss_hot (8.83 ps
+  raw), with the comparator's part of bit 3 at 9.87 ps, against 0.71 ps at tt (`signoff sim
+  signoff/borlag.toml loop --corner CORNER`). In the start-up bench sample 7 at ss_hot gave
+  only seven full-swing edges in the bit-3 run, about 2 ns apart against a settled period of
+  1.39 ns (`signoff sim signoff/borlag.toml startup --corner ss_hot --samples 10 -j 2`). A
+  20 ns start window failed the same sample, with both loops slow.
+- Cause: the sample's own run deck, rerun by hand with one change at a time, started both
+  loops with the 4 mA tail and failed with 6 mA whatever the coupling, so the larger sense
+  mean step at enable is what the window cannot follow at ss_hot. The near end also sagged
+  from 156 mV at tt to 116 mV at ss_hot, since the tail is still biased by a resistor into a
+  diode. The 50% larger sense swing left the comparator's part of bit 3 nearly where it was
+  (10.09 ps with 4 mA, same command at ss_hot), so the part does not come from the swing alone.
+- Fix: none kept. The tail stays at 4 mA (next note).
+
+### Coupling and start window on the four-pair chain
+- The input coupling rose from 36 kohm to 118 kohm into 0.86 pF (32 to 100 ns at tt), and an
+  NMOS clears the start window's capacitor while en is low, so the window reopens at every
+  enable. Sample 7 at ss_hot, rerun by hand from its own deck, started both loops.
+- The drive stays at 4 mA from a resistor and a diode, and the chain stays as it was. The
+  6 mA drive held by a reference that does not sag, every node settled before the next edge at
+  ss_hot and a delay that does not follow the state are not met, and the loop bench figures
+  with this comparator are in signoff/pending.
+
 ## Divider
 
 ### Clock gate at the slow corners
