@@ -59,34 +59,34 @@ save vdd sense_a drive_a clk_out i(Vdd)
 
 * LOOP WAVEFORMS AT EACH CORNER
 * Sense swing (mV), 20 to 80% rise and fall (ps) and period (ps) of the reference and bit-3
-* loops, from the loop bench at each corner on commit b4864aa (`signoff sim signoff/borlag.toml
+* loops, from the loop bench at each corner on commit 0e91350 (`signoff sim signoff/borlag.toml
 * loop --corner CORNER`). A corner crossing takes the corner of its own supply and temperature.
 let corner_vdd = @rcorner[resistance] / 1000
 let corner_temp = $temp
 let found = 0
 if corner_temp > 20 and corner_temp < 30
-  compose ref_wave values 63.4 41.2 58.0 844.9
-  compose bit3_wave values 56.7 42.6 61.2 1050.3
+  compose ref_wave values 63.4 40.9 57.6 838.2
+  compose bit3_wave values 56.7 42.5 61.2 1044.4
   let found = 1
 end
 if corner_temp > 100 and corner_vdd < 1.2
-  compose ref_wave values 41.9 56.8 82.1 1188.0
-  compose bit3_wave values 39.0 61.3 92.2 1421.4
+  compose ref_wave values 41.9 56.5 82.0 1177.4
+  compose bit3_wave values 39.0 61.0 92.5 1411.4
   let found = 1
 end
 if corner_temp < 0 and corner_vdd < 1.2
-  compose ref_wave values 41.6 45.7 68.9 1109.4
-  compose bit3_wave values 37.9 48.4 77.8 1335.3
+  compose ref_wave values 41.6 45.7 68.6 1099.9
+  compose bit3_wave values 37.9 48.2 77.9 1325.1
   let found = 1
 end
 if corner_temp < 0 and corner_vdd > 1.2
-  compose ref_wave values 85.6 35.7 49.9 686.1
-  compose bit3_wave values 76.0 36.7 50.1 879.4
+  compose ref_wave values 85.6 35.4 50.3 682.0
+  compose bit3_wave values 76.0 36.6 50.1 875.8
   let found = 1
 end
 if corner_temp > 100 and corner_vdd > 1.2
-  compose ref_wave values 80.1 39.4 54.3 720.0
-  compose bit3_wave values 71.6 40.5 54.8 914.3
+  compose ref_wave values 80.2 39.3 54.4 714.6
+  compose bit3_wave values 71.7 40.5 54.8 909.7
   let found = 1
 end
 if found = 0

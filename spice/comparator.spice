@@ -13,7 +13,6 @@ XMisn isb in_sel vss vss sg13_lv_nmos w=0.5u l=0.13u
 * START WINDOW
 XRdel enbuf en_rc vss rppd w=0.5u l=200u b=0   ; 100 kohm into 150 fF, 11 ns to the inverter threshold
 XCdel en_rc vss cap_cmim w=10u l=10u
-XMdel_clr en_rc enb vss vss sg13_lv_nmos w=1u l=0.13u   ; empties the window while disabled
 XMdl1p en_rcb en_rc vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMdl1n en_rcb en_rc vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMdl2p en_late en_rcb vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -58,16 +57,15 @@ XMgb_en vgbs enbuf vss vss sg13_lv_nmos w=4u l=0.13u
 XMsense_a sense_a sela inp vss sg13_lv_nmos w=20u l=0.13u ng=8
 XMsense_b sense_b selb inp vss sg13_lv_nmos w=20u l=0.13u ng=8
 XMinp_off inp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-* The first pair is AC coupled, so its threshold is the input mean. The 118 kohm and 0.86 pF
-* (100 ns at tt, above 80 ns at every corner) hold the droop between two edges, which moves
-* each crossing by a share of the edge time that differs between states, to about 0.2 ps.
+* The first pair is AC coupled, so its threshold is the input mean. The 36 kohm and 0.86 pF
+* (32 ns) keep the coupling phase from moving the delay between 2 and 4 GHz by more than 0.15 ps.
 XCc1 inp g1 cap_cmim w=24u l=24u
 XCc2 vss g2 cap_cmim w=24u l=24u
-XRb1 g1 vgb vss rppd w=0.5u l=230u b=0
-XRb2 g2 vgb vss rppd w=0.5u l=230u b=0
+XRb1 g1 vgb vss rppd w=0.5u l=70u b=0
+XRb2 g2 vgb vss rppd w=0.5u l=70u b=0
 * Both gates are held at vdd while disabled. For about 11 ns after enable they also see the
 * bias through 6 kohm, so the threshold follows the input mean within a few ns while the loop
-* starts and the drive's mean settles, and then only through the 100 ns coupling. At enable g2
+* starts and the drive's mean settles, and then only through the 32 ns coupling. At enable g2
 * is kicked about 12 mV up, so the first decision turns the drive on whatever the offset sign,
 * and the kick has gone with the fast coupling before the window closes.
 XMpre1 g1 en vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -313,8 +313,8 @@ an rppd, a 110 ns input coupling and a start window cleared while disabled. Its 
 read bit_error_ps 3.55 at tt and 19.20 at ss_hot, with bit-3 comparator parts of 5.16 and
 21.13 ps, and five of ten mismatch samples started neither loop at ss_hot (`signoff sim
 signoff/borlag.toml loop --corner CORNER`, and the startup bench with `--samples 10`). The
-four-pair chain with its CMOS drive stays, with the coupling and start window of "Coupling and
-start window on the four-pair chain".
+four-pair chain with its CMOS drive stays as it was (notes "Six milliamp drive on the four-pair
+chain" and "Slow coupling and a cleared start window on the four-pair chain").
 
 ### PMOS steering from a 6 mA tail
 - Failed: the first draft of the settled comparator steered a 6 mA PMOS tail with three
@@ -443,17 +443,27 @@ start window on the four-pair chain".
   mean step at enable is what the window cannot follow at ss_hot. The near end also sagged
   from 156 mV at tt to 116 mV at ss_hot, since the tail is still biased by a resistor into a
   diode. The 50% larger sense swing left the comparator's part of bit 3 nearly where it was
-  (10.09 ps with 4 mA, same command at ss_hot), so the part does not come from the swing alone.
-- Fix: none kept. The tail stays at 4 mA (next note).
+  (10.09 ps with 4 mA and the 100 ns coupling of the next note, same command at ss_hot), so the part does not come from the swing alone.
+- Fix: none kept. The tail stays at 4 mA.
 
-### Coupling and start window on the four-pair chain
-- The input coupling rose from 36 kohm to 118 kohm into 0.86 pF (32 to 100 ns at tt), and an
-  NMOS clears the start window's capacitor while en is low, so the window reopens at every
-  enable. Sample 7 at ss_hot, rerun by hand from its own deck, started both loops.
-- The drive stays at 4 mA from a resistor and a diode, and the chain stays as it was. The
-  6 mA drive held by a reference that does not sag, every node settled before the next edge at
-  ss_hot and a delay that does not follow the state are not met, and the loop bench figures
-  with this comparator are in signoff/pending.
+### Slow coupling and a cleared start window on the four-pair chain
+- Failed: the four-pair chain with 4 mA, its input coupling raised from 36 to 118 kohm into
+  0.86 pF (32 to 100 ns at tt) and an NMOS that clears the start window's capacitor while en
+  is low started all ten samples at ss_hot, but sample 7 at ss_cold started neither loop. Each
+  gave two full-swing edges, at 3.6 and 7.7 ns, and stopped, with an offset of -11.96 mV
+  (`signoff sim signoff/borlag.toml startup --corner ss_cold --samples 10 -j 2`). The loop
+  bench read bit_error_ps 0.49 at tt, 6.32 at ss_hot (8.68 ps raw), 2.80 at ss_cold, 1.26 at
+  ff_cold and 0.43 at ff_hot (`signoff sim signoff/borlag.toml loop --corner CORNER`), with
+  the comparator's part of bit 3 at 2.56, 10.09, 6.82, 1.06 and 1.47 ps.
+- Cause: the sample's own run deck, rerun by hand, failed in the same way with the 36 kohm
+  coupling and the clearing NMOS, and started both loops without the NMOS. The NMOS adds a
+  device ahead of the pairs, so every later device of sample 7 takes another mismatch draw,
+  and the comparator drawn is one whose offset the start window does not carry at ss_cold.
+  The samples that start at the slow corners in the notes above carry offsets of -2.1 to
+  9.4 mV.
+- Fix: none kept. The comparator stays as it was, so the 80 ns coupling and the window that
+  reopens at every enable are not built, and the start-up of the largest offsets at the slow
+  corners is what a new comparator must improve first.
 
 ## Divider
 
