@@ -8,9 +8,10 @@ run that covers it. Findings 1 to 8 come from the first review of the plan and f
 the second. Findings 13 to 17 come from the review of the plan's changes after the first circuit,
 and findings 18 to 25 from the review "Design review: line, switch cells and first comparator".
 Findings 26 and 27 come from the first extractions of the drawn switch cells in the line, and
-their figures are from the extracted cells. Finding 32 comes from the review of the revised
-calibration loop, and findings 33 and 34 from the review "Design review: drawn core and the loop at the
-corners". Of finding 32 only the sequencer part is built so far. Every other figure quoted here is from the schematic.
+their figures are from the extracted cells. Findings 28 to 32 come from the review of the revised
+calibration loop, and findings 33 to 38 from the review "Design review: drawn core and the loop at the
+corners" (its findings 4, 6, 1, 2, 3 and 5 in that order). The figures of findings 26 to 38 are from
+the extracted cells, and every other figure quoted here is from the schematic.
 Each names its command in doc/design_notes.md or in the covering row. Where a covering row is still missed, its figure stands in signoff/pending.
 
 .. list-table::
@@ -265,6 +266,43 @@ Each names its command in doc/design_notes.md or in the covering row. Where a co
        an off switch.
      - sparams rows ``monotonic`` and the return-loss rows with the extracted DPDT, and
        ``signoff run signoff/dpdt.toml``
+   * - 28
+     - A per-bit constant from the model's phase criterion at tt would put bit 3 at 104.83 ps
+       against 102.40 ps of group delay, 1.75 ps from what the transistor loop reads, and a tt
+       constant leaves -1.5 to +3.5 ps over the corners.
+     - fails a row
+     - Each bit is corrected by a straight line in the stored reference period, fitted to the
+       model's transient loop (edge crossings) at the five corners and fixed before any
+       transistor loop run (``make correction``, datasheet "Reading the bit delays"). The
+       sequencer reads the reference count at rd_sel 4. The line leaves up to 1.35 ps on bit 3
+       at the slow corners in the model.
+     - row ``bit_delay_accuracy`` (corrected gap, with the raw gap beside it): 0.23 ps at tt,
+       6.77 ps at ss_hot, 2.60 ps at ss_cold, 0.97 ps at ff_cold and
+       0.20 ps at ff_hot (``signoff sim signoff/borlag.toml loop --corner CORNER`` on commit 9ac3bb7); row ``calibrated_rms_error``
+   * - 29
+     - A loop held at 0.8 to 1.3 GHz by padding needs a comparator share with a corner spread of
+       1.46, while the comparator's spreads 2.06 and any CMOS or RC padding tracks the same
+       corners.
+     - fails the plan's budget
+     - The loop runs where the corners take it, and the correction follows the reference period.
+     - loop bench frequencies: reference and bit-3 loops at 1.19 and 0.96 GHz at tt, 0.85 and 0.71 GHz at ss_hot, 0.91 and 0.76 GHz at ss_cold, 1.47 and 1.14 GHz at ff_cold, 1.40 and 1.10 GHz at ff_hot (``signoff sim signoff/borlag.toml loop --corner CORNER`` on commit 9ac3bb7)
+   * - 30
+     - A linear front end that lags the sense by much less than its edge is out of reach at
+       15 mV in this kit, so the comparator's delay follows the sense edge of each state.
+     - blocks the design
+     - Not met. A settled comparator with an NMOS drive from a reference of 0.4 VDD over rppd was
+       built and read worse (19.20 ps at ss_hot, five of ten samples not starting), and a 6 mA
+       drive on the present chain failed a start-up sample at ss_hot (design notes). The
+       comparator bench now drives the comparator with the loop's own reference and bit-3 sense
+       waveforms at each corner.
+     - row ``comparator_state_delay`` (pending with its figures), loop bench comparator share
+   * - 31
+     - A 25 ns coupling moves bit 3 against the reference by about 0.5 ps through its droop.
+     - margin risk
+     - Not built. A 100 ns coupling read 0.49 ps at tt and 6.32 ps at ss_hot on bit_delay_accuracy
+       and started every sample at ss_hot, but with the window's clearing NMOS one ss_cold sample
+       did not start (design notes). The coupling stays at 32 ns.
+     - loop bench comparator share
    * - 32
      - cal followed busy and IDLE took start as a level, so after done or a watchdog error with
        start held high cal was low for one 5 ns cycle. The comparator's start window (100 kohm
@@ -272,8 +310,11 @@ Each names its command in doc/design_notes.md or in the covering row. Where a co
        coupling alone.
      - margin risk
      - A calibration starts on the rising edge of start. After done or an error cal stays low for
-       20 clk cycles (100 ns), and a start edge during that rest is held until it ends. Clearing
-       the window's RC while en is low belongs to the comparator and is not built yet.
+       20 clk cycles (100 ns), and a start edge during that rest is held until it ends. In 100 ns
+       the window's capacitor empties through its own 100 kohm (15 ns) to below 0.2% of VDD, so
+       the window reopens. An NMOS that clears it for any gap was tried and not kept, since it
+       changed the start-up of a slow-corner mismatch sample (design notes, "Slow coupling and a
+       cleared start window on the four-pair chain").
      - row ``sequencer_bench`` (start held high, a start two cycles after done or after a
        timeout, and every cal-low gap of the run checked against 100 ns)
    * - 33
@@ -295,6 +336,23 @@ Each names its command in doc/design_notes.md or in the covering row. Where a co
        drawn variants as its records, and stays printed as unmet at ff_cold.
      - row ``ron_drawn`` in ``signoff run signoff/dpdt.toml`` (met at tt, ss_hot, ss_cold and
        ff_hot)
+   * - 35
+     - The comparator's delay follows the state at the slow corners. In the loop at ss_hot its
+       delay from the sense crossing its mean to the drive crossing its middle is 495.4 ps in
+       the reference state and 505.9 ps in the bit-3 state, 10.5 ps of bit 3's 9.07 ps error,
+       against 2.87 ps at tt.
+     - fails a row
+     - Measured in the loop bench for every state and split from the line's part. A comparator
+       whose delay does not follow the state is not built (findings 30 and 31).
+     - loop bench figures ``comparator_STATE_ps``, ``bit_BIT_comparator_ps``,
+       ``bit_BIT_line_ps`` and ``comparator_share_ps``: comparator part of bit 3 2.89 ps at tt, 10.43 ps at ss_hot, 6.48 ps at ss_cold, 1.41 ps at ff_cold and 1.97 ps at ff_hot (``signoff sim signoff/borlag.toml loop --corner CORNER`` on commit 9ac3bb7)
+   * - 36
+     - The drawn line closed by a constant-delay comparator reads bit 3 up to about 2 ps from its
+       group delay near 1 GHz, with a sign and size that follow the corner.
+     - margin risk
+     - The per-bit correction of finding 28, printed beside the raw gap.
+     - loop bench ``raw_bit_error_ps`` and ``bit_error_ps``, model bench ``model_bit_BIT_ps`` and
+       ``model_group_BIT_ps``
    * - 37
      - The line's drawn cells were simulated with each device's fingers merged into one ng
        instance, which read 189.12 ps for state 15, 4.10 dB of reference loss and a smallest step
@@ -307,3 +365,9 @@ Each names its command in doc/design_notes.md or in the covering row. Where a co
        Magic's S21 within 1e-9 dB.
      - pytest ``tests/test_pex_line.py`` (S21 of codes 0 and 15 at tt on both netlists, 0.02 dB and
        0.1 ps), ``make review-fingers``
+   * - 38
+     - A faster comparator alone would move the loop towards 2 GHz, where the line's gap and the
+       divider get worse.
+     - margin risk
+     - The comparator keeps its delay, and the loop stays at 0.71 to 1.47 GHz over the states and corners.
+     - loop bench frequencies (``signoff sim signoff/borlag.toml loop --corner CORNER`` on commit 9ac3bb7)
