@@ -459,8 +459,8 @@ chain" and "Slow coupling and a cleared start window on the four-pair chain").
   coupling and the clearing NMOS, and started both loops without the NMOS. The NMOS adds a
   device ahead of the pairs, so every later device of sample 7 takes another mismatch draw,
   and the comparator drawn is one whose offset the start window does not carry at ss_cold.
-  The samples that start at the slow corners in the notes above carry offsets of -2.1 to
-  9.4 mV.
+  Without the NMOS the ten samples at ss_cold reach -11.91 mV and all start, so the window
+  carries offsets near that size only just.
 - Fix: none kept. The comparator stays as it was, so the 80 ns coupling and the window that
   reopens at every enable are not built, and the start-up of the largest offsets at the slow
   corners is what a new comparator must improve first.
