@@ -4,7 +4,7 @@ import numpy as np
 
 from borlag.correction import correction_ps
 from borlag.data import MeasurementError, read_vectors
-from borlag.model import crossings, delays, mean_over, read_waveforms, swing, window
+from borlag.model import delays, edge_time, mean_over, read_waveforms, swing, window
 from borlag.sparams import delay_at
 
 STATES = ("ref", "b0", "b1", "b2", "b3")
@@ -91,22 +91,6 @@ def active_ends(state):
     return ("a" if code & 8 else "b"), ("a" if code & 1 else "b")
 
 
-def edge_times(time, value, rising):
-    """Mean 20 to 80% time of the edges of one direction."""
-    low, high = np.min(value), np.max(value)
-    level20, level80 = low + 0.2 * (high - low), low + 0.8 * (high - low)
-    first, second = (level20, level80) if rising else (level80, level20)
-    later = crossings(time, value, second, rising)
-    edges = []
-    for start in crossings(time, value, first, rising):
-        after = later[later > start]
-        if len(after):
-            edges.append(after[0] - start)
-    if not edges:
-        raise MeasurementError("no whole sense edge inside the window")
-    return float(np.mean(edges))
-
-
 def read_ends(path, state, window_times):
     """Comparator delay in the loop, from the sense crossing its mean to the drive crossing its middle, and the sense edge.
 
@@ -119,10 +103,10 @@ def read_ends(path, state, window_times):
     drive = drive_a if driven == "a" else drive_b
     start, stop = window_times
     mean = mean_over(time, sense, start, stop)
-    t, v = window(time, sense, start, stop)
     _, near = window(time, drive, start, stop)
     return {"comparator": delays(time, sense, drive, start, stop, mean), "swing": swing(time, sense, start, stop),
-            "rise": edge_times(t, v, True), "fall": edge_times(t, v, False), "near_peak": float(np.max(near))}
+            "rise": edge_time(time, sense, start, stop, (True,)), "fall": edge_time(time, sense, start, stop, (False,)),
+            "near_peak": float(np.max(near))}
 
 
 def read_delay_response(path):

@@ -103,15 +103,15 @@ def mean_over(time, value, start, stop):
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
 
-def edge_time(time, value, start, stop):
-    """Mean 20 to 80% time of the rising and falling edges inside a window."""
+def edge_time(time, value, start, stop, directions=(True, False)):
+    """Mean 20 to 80% time of the edges inside a window, rising, falling or both."""
     t, v = window(time, value, start, stop)
     low, high = v.min(), v.max()
     if high <= low:
         raise MeasurementError("no swing to time an edge on")
     level20, level80 = low + 0.2 * (high - low), low + 0.8 * (high - low)
     edges = []
-    for rising in (True, False):
+    for rising in directions:
         first, second = (level20, level80) if rising else (level80, level20)
         for start_time in crossings(t, v, first, rising):
             later = crossings(t, v, second, rising)

@@ -3,6 +3,7 @@ import pytest
 
 from borlag import correction, loop
 from borlag.data import MeasurementError
+from borlag.model import edge_time
 
 VDD = 1.2
 STEP = 1e-12
@@ -141,8 +142,8 @@ def test_sense_edges_of_a_ramp():
     time = np.arange(0, 4e-9, STEP)
     phase = (time % 1e-9) / 1e-9
     wave = np.where(phase < 0.1, phase / 0.1, np.where(phase < 0.5, 1.0, np.where(phase < 0.8, 1 - (phase - 0.5) / 0.3, 0.0)))
-    assert loop.edge_times(time, wave, True) == pytest.approx(60e-12, abs=1e-12)
-    assert loop.edge_times(time, wave, False) == pytest.approx(180e-12, abs=1e-12)
+    assert edge_time(time, wave, 0, time[-1], (True,)) == pytest.approx(60e-12, abs=1e-12)
+    assert edge_time(time, wave, 0, time[-1], (False,)) == pytest.approx(180e-12, abs=1e-12)
 
 
 def test_a_missing_end_fails(tmp_path):
