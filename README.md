@@ -11,7 +11,8 @@ line ends in 50 ohm, a continuous-time comparator senses the far end and drives 
 the line oscillates with a period of twice the loop delay. A TSPC divider gives the loop frequency
 divided by 8 to a SystemVerilog sequencer, which counts 200 MHz clock cycles over a window of
 divided cycles in the reference state and in each single-bit state. A bit delay is half the
-period difference from the reference.
+period difference from the reference, less a correction for each bit that is a function of the
+reference period (doc/datasheet.md, "Reading the bit delays").
 
 ```
         port     stage 1            stage 2            stage 3            stage 4          port
@@ -29,41 +30,45 @@ Every figure below is simulated with the drawn DPDT and SPDT extracted in every 
 line (see Drawn core), and the other blocks as schematics. Rows not met, and parts not built yet,
 are listed in `signoff/pending`.
 
-The figures come from a whole `signoff run signoff/borlag.toml` on a clean clone (`bash .ci/run`),
-which judges every corner of every row. A single bench at one corner is `signoff sim
+The figures come from a whole `signoff run signoff/borlag.toml` of commit c4dc43f, which judges
+every corner of every row, as the clean-clone CI run (`bash .ci/run`) does. A single bench at one corner is `signoff sim
 signoff/borlag.toml BENCH --corner CORNER`.
 
 | Row | Limit | tt | Other corners | Bench |
 |---|---|---|---|---|
-| Relative delay of state 15 at 3 GHz | 165 to 205 ps | 189.13 ps | 180.52 to 197.70 ps | sparams |
+| Relative delay of state 15 at 3 GHz | 165 to 205 ps | 189.74 ps | 181.18 to 198.27 ps | sparams |
 | Non-monotonic steps at 3 GHz | 0 | 0 | 0 | sparams |
-| Reference-state insertion loss, 0.5 to 6 GHz | 6.5 dB max | 4.10 dB | 4.86 dB at ss_hot | sparams |
-| Input and output return loss, all states | 10 dB min | 13.05 and 13.15 dB | 11.88 and 11.87 dB at ss_hot | sparams |
-| RMS amplitude error across states (stretch) | 1.2 dB max | 0.82 dB | 0.87 dB at ss_cold | sparams |
-| Input P1dB at 2.4 GHz, reference and state 15 | -3 dBm min | 9.84 and 9.71 dBm | 6.67 and 6.06 dBm at ff_hot | p1db |
-| Bit delay from the loop against group delay | 2 ps max | 0.69 ps | 9.07 ps at ss_hot, 4.49 ps at ss_cold (missed) | loop |
+| Reference-state insertion loss, 0.5 to 6 GHz | 6.5 dB max | 4.23 dB | 4.99 dB at ss_hot | sparams |
+| Input and output return loss, all states | 10 dB min | 13.09 and 13.20 dB | 11.92 and 11.92 dB at ss_hot | sparams |
+| RMS amplitude error across states (stretch) | 1.2 dB max | 0.83 dB | 0.89 dB at ss_cold | sparams |
+| Input P1dB at 2.4 GHz, reference and state 15 | -3 dBm min | 10.03 and 9.81 dBm | 6.87 and 6.12 dBm at ff_hot | p1db |
+| Bit delay from the loop against group delay, corrected | 2 ps max | 0.23 ps (raw 0.66 ps) | 6.77 ps at ss_hot (raw 9.07), 2.60 ps at ss_cold (raw 4.51) (missed) | loop |
 | States that oscillate and divide by exactly 8 | 5 | 5 | 5 | loop |
 | Start-up to a settled oscillation | 20 ns max | 8.6 ns | 12.0 ns at ss_cold | loop |
 | Loop start-up with mismatch, 10 samples | 2 states | 2 in every sample | 2 in every sample | startup |
 | Calibration states completed by the whole circuit | 5 | 5 | tt only | whole |
-| Calibration current, macro plus routed sequencer | 12 mA max | 9.68 mA | tt only | whole, flow |
-| Comparator delay change over 3 dB of input | 0.7 ps max | 4.28 ps (missed) | 16.7 ps at ss_hot | comparator |
-| Comparator delay change between loop frequencies | 0.5 ps max | 0.18 ps | 3.04 ps at ss_hot (missed) | comparator |
-| Static current at 125 C (stretch) | 5 uA max | 1.81 uA | 7.17 uA at ff (missed) | static |
-| Model against transistors, state-15 group delay at 3 GHz | 3 ps max | 1.23 ps | 2.06 ps at ff_cold | model |
-| Calibrated RMS delay error, 20 seeds (model periods) | 5 ps max | 1.37 to 3.01 ps | 5.0 to 21.8 ps at ss_hot, 5.22 ps at ss_cold (missed) | calibration |
+| Calibration current, macro plus routed sequencer | 12 mA max | 9.70 mA | tt only | whole, flow |
+| Comparator delay change over 3 dB of loop swing | 0.7 ps max | 5.25 ps (missed) | 30.21 ps at ss_hot (missed at every corner) | comparator |
+| Comparator delay change between loop periods | 0.5 ps max | 0.49 ps | 0.65 ps at ss_hot (missed) | comparator |
+| Comparator delay change between reference and bit-3 loop waveforms (own row) | 0.8 ps max | 1.04 ps (missed) | 5.58 ps at ss_hot, met at ff_cold only | comparator |
+| Static current at 125 C (stretch) | 5 uA max | 1.81 uA | 7.16 uA at ff (missed) | static |
+| Model against transistors, state-15 group delay at 3 GHz | 3 ps max | 1.68 ps | 2.62 ps at ff_cold | model |
+| Calibrated RMS delay error, 20 seeds (model periods, corrected) | 5 ps max | 0.83 to 1.87 ps | 3.10 to 20.23 ps at ss_hot over 19 seeds (missed), 3.36 ps at ss_cold | calibration |
 | Sequencer bench failures | 0 | 0 | tt only | seq_bench |
 | Unknown outputs after reset (Icarus) | 0 | 0 | tt only | seq_reset |
-| Routed sequencer setup and hold slack, 5% derate | 0 ns min | | +0.094 ns (slow), +0.108 ns (fast) | flow |
+| Routed sequencer setup and hold slack, 5% derate | 0 ns min | | +0.123 ns (slow), +0.122 ns (fast) | flow |
 | Routed sequencer routing violations | 0 | | 0 | flow |
 
-The calibration current adds the routed sequencer's current (2.90 mA, from the flow's netlist and
+The calibration current adds the routed sequencer's current (2.92 mA, from the flow's netlist and
 parasitics at the calibration clock rates, with assumed activities, so it is an estimate) to the
 simulated macro current (6.78 mA). The unrouted estimate of `make logic-power` (1.65 mA) is
-printed beside it. The loop runs at 1.20 GHz in the reference state and 0.96 GHz in the
-bit-3 state at tt, slower than planned, because the comparator's delay is about 324 ps at tt and
-449 ps at ss_hot, and the drawn switch nodes add to the line's delay. The comparator bench still
-drives the comparator at the schematic line's loop periods at tt (982 and 775 ps). Other figures
+printed beside it. The loop runs at 1.19 GHz in the reference state and 0.96 GHz in the
+bit-3 state at tt, slower than planned, because the comparator's delay in the loop is about 327 ps
+at tt and 495 ps at ss_hot, and the drawn switch nodes add to the line's delay. The comparator bench drives
+the comparator with the reference and bit-3 sense waveforms of the loop bench at each corner
+(swing, 20 to 80% edges and period, typed into the deck from the runs it names). It judges the
+delay change between the two states (own row comparator_state_delay, 0.8 ps), over 3 dB of swing
+either side of each, and between the two periods. Other figures
 of the sparams bench at tt: RMS delay error against 12.5 ps steps 1.36 ps, and worst departure of
 any state from its 3 GHz delay over 0.5 to 6 GHz 12.65 ps. The loop and start-up figures come
 from 70 ns and 20 ns runs of the present comparator. A clean-clone CI run with the routed
@@ -83,16 +88,15 @@ and the offsets by 0.004 mV in samples 1 and 2 at tt
 The startup bench also opens the loop in each sample's run and feeds a 30 mV, 8 ns triangle to
 the comparator, whose offset is the mean first-pair gate differential at its output's up and down
 trips. The table gives the offsets and the time from the cal edge to the first full-swing edge
-over the ten samples at each corner of the clean-clone runs of commits 580b57b and c48c7f5, which
-gave the same table.
+over the ten samples at each corner of the `signoff run signoff/borlag.toml` of commit c4dc43f.
 
 | Corner | Offset | Negative and positive samples | First edge, reference | First edge, bit 3 | Samples that start both states |
 |---|---|---|---|---|---|
-| tt | -4.82 to 8.45 mV | 3 and 7 | 1.33 to 1.49 ns | 1.33 to 1.49 ns | 10 |
-| ss_hot | -4.88 to 10.02 mV | 3 and 7 | 1.82 to 2.15 ns | 1.82 to 2.15 ns | 10 |
-| ss_cold | -11.91 to 5.24 mV | 9 and 1 | 2.04 to 2.27 ns | 2.04 to 2.27 ns | 10 |
-| ff_cold | -4.75 to 8.16 mV | 3 and 7 | 0.98 to 1.07 ns | 0.98 to 1.07 ns | 10 |
-| ff_hot | -4.97 to 7.81 mV | 3 and 7 | 0.97 to 1.11 ns | 0.97 to 1.11 ns | 10 |
+| tt | -4.83 to 8.45 mV | 3 and 7 | 1.33 to 1.48 ns | 1.33 to 1.48 ns | 10 |
+| ss_hot | -4.89 to 10.01 mV | 3 and 7 | 1.81 to 2.13 ns | 1.81 to 2.14 ns | 10 |
+| ss_cold | -12.16 to 5.24 mV | 8 and 2 | 2.03 to 2.25 ns | 2.03 to 2.25 ns | 10 |
+| ff_cold | -4.75 to 8.15 mV | 3 and 7 | 0.98 to 1.07 ns | 0.98 to 1.07 ns | 10 |
+| ff_hot | -4.97 to 7.80 mV | 3 and 7 | 0.97 to 1.11 ns | 0.97 to 1.11 ns | 10 |
 
 ![S-parameters of all 16 states at tt](doc/img/sparams_tt.png)
 

@@ -79,8 +79,8 @@ their best-case models at the fast ones.
 
 ## Results
 
-Every figure below comes from a clean-clone CI run (`bash .ci/run`, which runs `signoff run
-signoff/borlag.toml` on the whole configuration) of the commit that carries this page. Its verdict
+Every figure below comes from a whole `signoff run signoff/borlag.toml` of commit c4dc43f, which
+the clean-clone CI run (`bash .ci/run`) repeats on the commit that carries this page. Its verdict
 is OPEN, because the rows below that are not met stand on the pending list. The run column names the bench and what it simulates:
 
 - sparams, p1db, loop, startup, whole and static: transistors, with the extracted DPDT and SPDT in
@@ -97,30 +97,31 @@ bench keeps some blocks schematic. The decks of those runs list the DPDT and SPD
 
 | Row | Limit | tt | Worst other corner | Status | Run |
 |---|---|---|---|---|---|
-| Relative delay of state 15 at 3 GHz | 165 to 205 ps | 189.13 ps | 197.70 ps at ss_hot, 180.52 ps at ff_cold | met | sparams |
+| Relative delay of state 15 at 3 GHz | 165 to 205 ps | 189.74 ps | 198.27 ps at ss_hot, 181.18 ps at ff_cold | met | sparams |
 | Non-monotonic steps at 3 GHz | 0 | 0 | 0 | met | sparams |
-| Reference-state insertion loss, 0.5 to 6 GHz | 6.5 dB max | 4.10 dB | 4.86 dB at ss_hot | met | sparams |
-| Input return loss, all states | 10 dB min | 13.05 dB | 11.88 dB at ss_hot | met | sparams |
-| Output return loss, all states | 10 dB min | 13.15 dB | 11.87 dB at ss_hot | met | sparams |
-| Input P1dB at 2.4 GHz, reference state | -3 dBm min | 9.84 dBm | 6.67 dBm at ff_hot | met | p1db |
-| Input P1dB at 2.4 GHz, state 15 | -3 dBm min | 9.71 dBm | 6.06 dBm at ff_hot | met | p1db |
-| Bit delay from the loop against group delay | 2 ps max | 0.69 ps | 9.07 ps at ss_hot, 4.49 ps at ss_cold | missed at ss_hot and ss_cold | loop |
+| Reference-state insertion loss, 0.5 to 6 GHz | 6.5 dB max | 4.23 dB | 4.99 dB at ss_hot | met | sparams |
+| Input return loss, all states | 10 dB min | 13.09 dB | 11.92 dB at ss_hot | met | sparams |
+| Output return loss, all states | 10 dB min | 13.20 dB | 11.92 dB at ss_hot | met | sparams |
+| Input P1dB at 2.4 GHz, reference state | -3 dBm min | 10.03 dBm | 6.87 dBm at ff_hot | met | p1db |
+| Input P1dB at 2.4 GHz, state 15 | -3 dBm min | 9.81 dBm | 6.12 dBm at ff_hot | met | p1db |
+| Bit delay from the loop against group delay, corrected | 2 ps max | 0.23 ps (raw 0.66 ps) | 6.77 ps at ss_hot (raw 9.07 ps), 2.60 ps at ss_cold (raw 4.51 ps) | missed at ss_hot and ss_cold | loop |
 | States that oscillate and divide by exactly 8 | 5 | 5 | 5 | met | loop |
 | Start-up to a settled oscillation | 20 ns max | 8.59 ns | 12.04 ns at ss_cold | met | loop |
 | Loop start-up with mismatch, 10 samples | 2 states | 2 in every sample | 2 in every sample | met | startup |
 | Calibration states completed by the whole circuit | 5 | 5 | tt only | met | whole |
-| Calibration current, macro and routed sequencer | 12 mA max | 9.68 mA | tt only | met | whole and flow |
-| Calibrated RMS delay error, 20 seeds | 5 ps max | 1.37 to 3.01 ps | 4.99 to 21.76 ps at ss_hot (19 seeds), 2.83 to 5.22 ps at ss_cold | missed at ss_hot and ss_cold, one ss_hot seed without a figure | calibration |
-| Model against transistors, state-15 group delay at 3 GHz | 3 ps max | 1.23 ps | 2.06 ps at ff_cold | met | model |
-| Comparator delay change over 3 dB of input | 0.7 ps max | 4.28 ps | 16.72 ps at ss_hot | missed at every corner | comparator |
-| Comparator delay change between loop frequencies | 0.5 ps max | 0.18 ps | 3.04 ps at ss_hot, 1.93 ps at ss_cold | missed at ss_hot and ss_cold | comparator |
+| Calibration current, macro and routed sequencer | 12 mA max | 9.70 mA | tt only | met | whole and flow |
+| Calibrated RMS delay error, 20 seeds, corrected | 5 ps max | 0.83 to 1.87 ps | 3.10 to 20.23 ps at ss_hot (19 seeds), 1.21 to 3.36 ps at ss_cold | missed at ss_hot, one ss_hot seed without a figure | calibration |
+| Model against transistors, state-15 group delay at 3 GHz | 3 ps max | 1.68 ps | 2.62 ps at ff_cold | met | model |
+| Comparator delay change over 3 dB of loop swing | 0.7 ps max | 5.25 ps | 30.21 ps at ss_hot | missed at every corner | comparator |
+| Comparator delay change between loop periods | 0.5 ps max | 0.49 ps | 0.65 ps at ss_hot | missed at ss_hot | comparator |
+| Comparator delay change between reference and bit-3 loop waveforms (own row) | 0.8 ps max | 1.04 ps | 5.58 ps at ss_hot, 2.82 ps at ss_cold | met at ff_cold only | comparator |
 | Divider alone divides 6 GHz by exactly 8 | 1 | 1 | 0 at ss_hot and ss_cold | missed at ss_hot and ss_cold | divider |
 | Sequencer bench failures | 0 | 0 | tt only | met | seq_bench |
 | Unknown outputs after reset | 0 | 0 | no corner | met | seq_reset |
-| Routed sequencer setup and hold slack | 0 ns min | | +0.094 ns (slow) and +0.108 ns (fast) | met | flow |
+| Routed sequencer setup and hold slack | 0 ns min | | +0.123 ns (slow) and +0.122 ns (fast) | met | flow |
 | Routed sequencer routing violations | 0 | | 0 | met | flow |
-| RMS amplitude error across states (stretch) | 1.2 dB max | 0.82 dB | 0.87 dB at ss_cold | met | sparams |
-| Static current at 125 C (stretch) | 5 uA max | 1.81 uA | 7.17 uA at ff_cold and ff_hot | missed | static |
+| RMS amplitude error across states (stretch) | 1.2 dB max | 0.83 dB | 0.89 dB at ss_cold | met | sparams |
+| Static current at 125 C (stretch) | 5 uA max | 1.81 uA | 7.16 uA at ff_cold and ff_hot | missed | static |
 
 The drawn cells have their own configurations, run in the same CI job (`signoff run
 signoff/dpdt.toml` and `signoff run signoff/spdt.toml`). Both pass DRC and LVS. The on-resistance
@@ -131,13 +132,16 @@ it at every corner (+8.38% at ff_cold, the worst), and the DPDT misses it at ff_
 
 Each row below but the stretch row stands on the pending list with its figures.
 
-- Bit delay from the loop at the slow corners. The comparator's delay there (about 440 ps) follows
-  the amplitude and edge of the sense signal, so the longer states read every bit 5 to 9% long.
-- Calibrated RMS delay error at ss_hot and ss_cold. The figures in the table are raw period
-  differences, from before the per-bit correction. At ss_hot one seed's model loop does not settle
-  on the comparator's table, so that seed gives no figure and the run judges the row as an error.
-- Comparator delay change over 3 dB of input, at every corner, and between loop frequencies at the
-  slow corners. The comparator's first stages are not limiting at the sense swing.
+- Bit delay from the loop at the slow corners. In the loop the comparator's delay from the sense
+  crossing its mean to the drive crossing its middle follows the state there (bit 3 reads 10.43 ps
+  of comparator part at ss_hot and 6.48 ps at ss_cold), because its four resistor-loaded pairs are
+  still linear at the sense swing and their lag follows each state's sense edge. The correction of
+  the reference period does not take that out. A settled comparator with an NMOS drive and a 6 mA
+  drive on the present chain were built and not kept (design notes).
+- Calibrated RMS delay error at ss_hot, for the same reason in the model's loop.
+- Comparator delay change between the reference and bit-3 loop waveforms (own row, 0.8 ps), over
+  3 dB of input at every corner, and between loop periods at ss_hot. The comparator's first
+  stages are not limiting at the sense swing.
 - Divider at 6 GHz at the slow corners. It divides correctly up to 5 GHz there, and the loops at
   those corners run below 1 GHz. Three first stages were tried, and the row is marked out of reach
   for CMOS at 1.08 V.
