@@ -48,6 +48,7 @@ class Run:
     def __init__(self, work, bench, corner):
         self.bench, self.corner = bench, corner
         log, status = Path(work) / f"{bench}.{corner}.log", Path(work) / f"{bench}.{corner}.exit"
+        self.post = Path(work) / f"{bench}.{corner}" / "spec" / bench / corner / "post.log"
         self.text = log.read_text(errors="replace") if log.exists() else ""
         try:
             self.exit = int(status.read_text().strip())
@@ -92,8 +93,14 @@ class Run:
     def measure(self, figure):
         if fault := self.fault():
             return "failed", fault
-        value = self.figures.get(figure, "none")
-        if value == "none":
+        value = self.figures.get(figure)
+        if value is None and self.post.exists():
+            # The log's summary line stops after a few figures, so the rest come from the post log.
+            for line in self.post.read_text(errors="replace").splitlines():
+                name, equals, rest = line.partition(" = ")
+                if equals and name == figure:
+                    value = rest.strip()
+        if value in (None, "none"):
             return "failed", f"no {figure}"
         return number_text(value), ""
 

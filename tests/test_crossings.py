@@ -87,3 +87,15 @@ def test_figures_beside_a_row(tmp_path):
     assert status == 1
     assert "| ac | raw_gain_db | no row | 9.5 |" in text
     assert "| ac | phase_deg | no row | failed |" in text
+
+
+def test_figures_beside_a_row_from_the_post_log(tmp_path):
+    write_run(tmp_path, "ac", "ac slow_fast: gain_db=12.5, leak_ua=1 and 3 more\n"
+              "row gain, met on the schematic: 12.5 dB (at least 10) at slow_fast\n"
+              "row leak, met on the schematic: 1 (at most 5) at slow_fast\n", 0)
+    post = tmp_path / "ac.slow_fast" / "spec" / "ac" / "slow_fast" / "post.log"
+    post.parent.mkdir(parents=True)
+    post.write_text("gain_db = 12.5\nraw_gain_db = 9.25\n")
+    status, text = render(tmp_path, ["ac"], extra=["ac.raw_gain_db"])
+    assert status == 0
+    assert "| ac | raw_gain_db | no row | 9.25 |" in text

@@ -465,6 +465,17 @@ chain" and "Slow coupling and a cleared start window on the four-pair chain").
   reopens at every enable are not built, and the start-up of the largest offsets at the slow
   corners is what a new comparator must improve first.
 
+### Start-up at ss with best-case passives
+- Failed: at the crossing of ss devices with best-case passives, mismatch sample 2 of the
+  start-up bench started neither loop, with an offset of +8.77 mV, while sample 1 (+0.19 mV)
+  started both (`make review-crossings`, startup bench with two samples). The run of the same
+  crossing before the fingers were merged as m copies started both samples.
+- Cause: not settled. The merged line changed the switch nodes slightly, and the window that
+  carries the comparator's offset at start-up has little margin at the slow corners (see "Slow
+  coupling and a cleared start window on the four-pair chain").
+- Fix: none yet. The sign-off corners start all ten samples, and the crossing stands in the
+  review table as missed.
+
 ## Divider
 
 ### Clock gate at the slow corners
