@@ -173,56 +173,81 @@ def measure(folder, vdd):
     return values, notes
 
 
-STARTUP_STATES = ("ref", "b3")
 LEAST_EDGES = 8  # full-swing edges that make a started loop
+HELD = 20e-9  # a loop runs at the end of a phase when its edges over this span are steady
+STEADY = 0.05  # periods within 5% of their mean over that span
+
+
+def falling_edges(time, value, vdd):
+    return rising_edges(time, vdd - value, vdd)
+
+
+def running_until(edges, end):
+    """Mean period of a loop that keeps a steady full swing over the HELD span before `end`, or None."""
+    held = edges[(edges > end - HELD) & (edges <= end)]
+    if len(held) < LEAST_EDGES // 2:
+        return None
+    periods = np.diff(held)
+    period = float(np.mean(periods))
+    if np.any(np.abs(periods / period - 1) > STEADY) or end - held[-1] > 2 * period:
+        return None
+    return period
 
 
 def read_startup(path, vdd):
-    """Time from the cal edge to the first full-swing clock edge, or None when the loop does not start and keep running."""
-    time, (clock, cal) = read_vectors(path, 2)
+    """First edge after cal in the reference state, and the period that each state holds at its end.
+
+    The run enables the loop in the reference state and steps to bit 3 at the falling edge of
+    out_sel. A state that does not hold a steady loop at its end has no period.
+    """
+    time, (clock, cal, out_sel) = read_vectors(path, 3)
     start, edges = clock_after_cal(path, time, clock, cal, vdd)
-    if len(edges) < LEAST_EDGES:
-        return None
-    periods = np.diff(edges[-LEAST_EDGES // 2:])
-    if time[-1] - edges[-1] > 2 * np.max(periods):
-        return None
-    return edges[0] - start
-
-
-OFFSET_SETTLE = 2e-9  # the output's first edge after cal answers the enable, not the triangle
+    steps = falling_edges(time, out_sel, vdd)
+    if len(steps) != 1 or steps[0] <= start:
+        raise MeasurementError(f"{path}: out_sel must fall once after cal, it falls {len(steps)} times")
+    step = steps[0]
+    reference = edges[edges < step]
+    first = reference[0] - start if len(reference) >= LEAST_EDGES else None
+    return {"first": first, "ref": running_until(reference, step) if first is not None else None,
+            "b3": running_until(edges[edges > step], time[-1])}
 
 
 def read_offset(path, vdd):
-    """Comparator offset as the mean gate differential at the output's up and down trips, or None without both trips.
+    """Comparator offset as the mean gate differential at the last down trip and the up trip after it, or None.
 
     On a symmetric triangle the comparator's delay moves the two trip levels by equal and
-    opposite amounts, so their mean is the offset.
+    opposite amounts, so their mean is the offset. Only the last such pair is read, because
+    the output's first edge after cal answers the enable, and at the slow corners it comes
+    after the triangle's first peak.
     """
     time, (output, gate_a, gate_b, cal) = read_vectors(path, 4)
     start, _ = clock_after_cal(path, time, output, cal, vdd)
-    after = start + OFFSET_SETTLE
     ups = rising_edges(time, output, vdd)
-    downs = rising_edges(time, vdd - output, vdd)
-    ups, downs = ups[ups > after], downs[downs > after]
-    if len(ups) == 0 or len(downs) == 0:
+    downs = falling_edges(time, output, vdd)
+    ups, downs = ups[ups > start], downs[downs > start]
+    paired = [down for down in downs if np.any(ups > down)]
+    if not paired:
         return None
-    count = min(len(ups), len(downs))
+    down = paired[-1]
+    up = ups[ups > down][0]
     difference = gate_a - gate_b
-    up_level = np.mean(np.interp(ups[:count], time, difference))
-    down_level = np.mean(np.interp(downs[:count], time, difference))
-    return (up_level + down_level) / 2
+    return float(np.interp(up, time, difference) + np.interp(down, time, difference)) / 2
 
 
 def measure_startup(folder, vdd):
     folder = Path(folder)
+    run = read_startup(folder / "start.dat", vdd)
     values, notes = {"startup_states": 0}, []
-    for state in STARTUP_STATES:
-        delay = read_startup(folder / f"start_{state}.dat", vdd)
-        if delay is None:
-            notes.append(f"{state}: the loop does not reach and hold full swing")
+    if run["first"] is None:
+        notes.append("ref: the loop does not reach full swing")
+    else:
+        values["first_edge_ref_ns"] = run["first"] * 1e9
+    for state in ("ref", "b3"):
+        if run[state] is None:
+            notes.append(f"{state}: the loop does not hold a steady full swing at the end of the state")
             continue
         values["startup_states"] += 1
-        values[f"first_edge_{state}_ns"] = delay * 1e9
+        values[f"period_{state}_ps"] = run[state] * 1e12
     offset = read_offset(folder / "offset.dat", vdd)
     if offset is None:
         notes.append("offset: the comparator does not trip both ways on the triangle")

@@ -217,25 +217,43 @@ def test_a_garbled_response_fails(tmp_path, cases):
         loop.measure(tmp_path, VDD)
 
 
-def write_startup(folder, state, clock_start=None, clock_stop=None, length=25e-9):
+STEP_AT = 60e-9
+
+
+def write_startup(folder, clock_start=3e-9, ref_stop=None, b3_stop=None, b3_restart=65e-9, length=90e-9,
+                  step_at=STEP_AT, steps=1):
+    """A loop enabled in the reference state and stepped to bit 3 at the fall of out_sel.
+
+    The reference loop runs at 500 ps from clock_start until ref_stop, and the bit-3 loop at
+    600 ps from b3_restart until b3_stop. None starts no reference loop, or stops none.
+    """
     time = np.arange(0, length, STEP)
     clock = np.zeros_like(time)
     if clock_start is not None:
-        clock = square(time, 500e-12, clock_start)
-        if clock_stop is not None:
-            clock = np.where(time < clock_stop, clock, 0.0)
+        reference = square(time, 500e-12, clock_start)
+        clock = np.where(time < (ref_stop if ref_stop is not None else step_at), reference, 0.0)
+        bit3 = square(time, 600e-12, b3_restart)
+        clock = np.where((time >= b3_restart) & (time < (b3_stop if b3_stop is not None else length)), bit3, clock)
     cal = VDD * np.clip((time - START) / 50e-12 + 0.5, 0, 1)
-    np.savetxt(folder / f"start_{state}.dat", np.column_stack([time, clock, time, cal]))
+    out_sel = np.full_like(time, VDD)
+    for k in range(steps):
+        out_sel = np.where((time > step_at + k * 5e-9) & (time < step_at + k * 5e-9 + 2e-9), 0.0, out_sel)
+    if steps == 1:
+        out_sel = np.where(time > step_at, 0.0, VDD)
+    np.savetxt(folder / "start.dat", np.column_stack([time, clock, time, cal, time, out_sel]))
 
 
-def write_offset(folder, offset, delay=400e-12, length=21e-9, period=16e-9, amplitude=30e-3, kick=10e-3):
-    """A limiting comparator on a triangle, whose gate differential carries a decaying kick."""
+def write_offset(folder, offset, delay=400e-12, length=21e-9, period=16e-9, amplitude=30e-3, kick=10e-3, wake=0.0):
+    """A limiting comparator on a triangle, whose gate differential carries a decaying kick.
+
+    The output is held low for `wake` after cal, as a comparator whose bias is still settling.
+    """
     time = np.arange(0, length, STEP)
     phase = np.clip(time - START, 0, None) / period % 1
     triangle = amplitude * np.where(phase < 0.25, 4 * phase, np.where(phase < 0.75, 2 - 4 * phase, 4 * phase - 4))
     difference = triangle - kick * np.exp(-np.clip(time - START, 0, None) / 32e-9)
     decision = np.interp(time - delay, time, difference) > offset
-    output = np.where(time > START + delay, VDD * decision, 0.0)
+    output = np.where(time > START + max(delay, wake), VDD * decision, 0.0)
     gate_a = 0.9 + difference / 2
     gate_b = 0.9 - difference / 2
     cal = VDD * np.clip((time - START) / 50e-12 + 0.5, 0, 1)
@@ -244,34 +262,50 @@ def write_offset(folder, offset, delay=400e-12, length=21e-9, period=16e-9, ampl
 
 def test_startup_of_both_states(tmp_path):
     write_offset(tmp_path, 0.0)
-    write_startup(tmp_path, "ref", clock_start=3e-9)
-    write_startup(tmp_path, "b3", clock_start=6e-9)
+    write_startup(tmp_path, clock_start=3e-9)
     values, notes = loop.measure_startup(tmp_path, VDD)
     assert values["startup_states"] == 2 and notes == []
     assert values["first_edge_ref_ns"] == pytest.approx(2.25, abs=0.01)
-    assert values["first_edge_b3_ns"] == pytest.approx(5.25, abs=0.01)
+    assert values["period_ref_ps"] == pytest.approx(500, abs=1)
+    assert values["period_b3_ps"] == pytest.approx(600, abs=1)
 
 
-def test_dead_and_stopping_loops_do_not_count(tmp_path):
+def test_a_loop_that_never_starts_counts_nothing(tmp_path):
     write_offset(tmp_path, 0.0)
-    write_startup(tmp_path, "ref")
-    write_startup(tmp_path, "b3", clock_start=3e-9, clock_stop=15e-9)
+    write_startup(tmp_path, clock_start=None)
     values, notes = loop.measure_startup(tmp_path, VDD)
-    assert values["startup_states"] == 0 and len(notes) == 2
+    assert values["startup_states"] == 0 and "first_edge_ref_ns" not in values and len(notes) == 3
 
 
-def test_one_dead_state_in_either_order(tmp_path):
+@pytest.mark.parametrize("ref_stop, b3_stop", [(40e-9, None), (None, 80e-9)])
+def test_a_loop_that_stops_in_either_state_counts_once(tmp_path, ref_stop, b3_stop):
     write_offset(tmp_path, 0.0)
-    write_startup(tmp_path, "ref", clock_start=3e-9)
-    write_startup(tmp_path, "b3")
-    assert loop.measure_startup(tmp_path, VDD)[0]["startup_states"] == 1
-    write_startup(tmp_path, "ref")
-    write_startup(tmp_path, "b3", clock_start=3e-9)
-    assert loop.measure_startup(tmp_path, VDD)[0]["startup_states"] == 1
+    write_startup(tmp_path, ref_stop=ref_stop, b3_stop=b3_stop)
+    values, notes = loop.measure_startup(tmp_path, VDD)
+    assert values["startup_states"] == 1 and len(notes) == 1
+    assert ("period_ref_ps" in values) == (ref_stop is None)
+    assert ("period_b3_ps" in values) == (b3_stop is None)
+
+
+def test_a_slowing_loop_does_not_hold():
+    edges = 10e-9 + np.cumsum(500e-12 * 1.02 ** np.arange(40))
+    assert loop.running_until(edges[edges < 35e-9], 35e-9) is None
+    steady = 10e-9 + 500e-12 * np.arange(50)
+    assert loop.running_until(steady, 35e-9) == pytest.approx(500e-12)
+
+
+def test_a_step_that_is_missing_or_repeated_fails(tmp_path):
+    write_offset(tmp_path, 0.0)
+    write_startup(tmp_path, step_at=200e-9)
+    with pytest.raises(MeasurementError):
+        loop.measure_startup(tmp_path, VDD)
+    write_startup(tmp_path, steps=2)
+    with pytest.raises(MeasurementError):
+        loop.measure_startup(tmp_path, VDD)
 
 
 def test_startup_without_its_file_fails(tmp_path):
-    write_startup(tmp_path, "ref", clock_start=3e-9)
+    write_offset(tmp_path, 0.0)
     with pytest.raises(MeasurementError):
         loop.measure_startup(tmp_path, VDD)
 
@@ -310,17 +344,22 @@ def test_offset_of_either_sign_without_the_delay(tmp_path, offset):
     assert loop.read_offset(tmp_path / "offset.dat", VDD) == pytest.approx(offset, abs=0.2e-3)
 
 
+@pytest.mark.parametrize("offset", [-5e-3, 5e-3])
+def test_an_edge_that_answers_the_enable_is_not_a_trip(tmp_path, offset):
+    # The 8 ns triangle of the deck, with the output's first edge after its first peak.
+    write_offset(tmp_path, offset, delay=500e-12, length=13e-9, period=8e-9, kick=12e-3, wake=2.3e-9)
+    assert loop.read_offset(tmp_path / "offset.dat", VDD) == pytest.approx(offset, abs=0.3e-3)
+
+
 def test_offset_is_printed_with_the_startup(tmp_path):
-    write_startup(tmp_path, "ref", clock_start=3e-9)
-    write_startup(tmp_path, "b3", clock_start=6e-9)
+    write_startup(tmp_path)
     write_offset(tmp_path, -3e-3)
     values, notes = loop.measure_startup(tmp_path, VDD)
     assert values["offset_mv"] == pytest.approx(-3.0, abs=0.2) and notes == []
 
 
 def test_offset_beyond_the_triangle_is_not_printed(tmp_path):
-    write_startup(tmp_path, "ref", clock_start=3e-9)
-    write_startup(tmp_path, "b3", clock_start=6e-9)
+    write_startup(tmp_path)
     write_offset(tmp_path, 45e-3)
     values, notes = loop.measure_startup(tmp_path, VDD)
     assert "offset_mv" not in values and values["startup_states"] == 2
@@ -328,15 +367,13 @@ def test_offset_beyond_the_triangle_is_not_printed(tmp_path):
 
 
 def test_startup_without_its_offset_run_fails(tmp_path):
-    write_startup(tmp_path, "ref", clock_start=3e-9)
-    write_startup(tmp_path, "b3", clock_start=6e-9)
+    write_startup(tmp_path)
     with pytest.raises(MeasurementError):
         loop.measure_startup(tmp_path, VDD)
 
 
 def test_a_garbled_offset_run_fails(tmp_path, cases):
-    write_startup(tmp_path, "ref", clock_start=3e-9)
-    write_startup(tmp_path, "b3", clock_start=6e-9)
+    write_startup(tmp_path)
     (tmp_path / "offset.dat").write_text((cases / "data" / "garbled.dat").read_text())
     with pytest.raises(MeasurementError):
         loop.measure_startup(tmp_path, VDD)
