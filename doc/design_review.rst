@@ -371,3 +371,9 @@ Each names its command in doc/design_notes.md or in the covering row. Where a co
      - margin risk
      - The comparator keeps its delay, and the loop stays at 0.71 to 1.47 GHz over the states and corners.
      - loop bench frequencies (``signoff sim signoff/borlag.toml loop --corner CORNER`` on commit 9ac3bb7)
+   * - 39
+     - Enabled in the reference state and stepped to bit 3, two of 20 ss_hot samples (+10 mV)
+       stopped as the input coupling settled.
+     - fails a row
+     - Filtered feedback of the mean output to the coupled gates.
+     - row ``loop_startup_mismatch``, 20 samples

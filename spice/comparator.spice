@@ -146,6 +146,31 @@ XMda drive_a ga td vdd sg13_lv_pmos w=64u l=0.13u ng=16
 XMdb drive_b gb td vdd sg13_lv_pmos w=64u l=0.13u ng=16
 XMdd vss gd td vdd sg13_lv_pmos w=64u l=0.13u ng=16   ; dump
 
+* DUTY FEEDBACK
+* The mean of the output is fed back to the coupled gates, 940 kohm against the 36 kohm
+* bias path (4%), so a threshold that sits off the middle of the sense swing is pulled back
+* within the coupling's time constant and a stopped loop restarts whatever its offset.
+* Without it, mismatch samples of +10 mV at ss_hot slowed over 150 ns and stopped. fa
+* follows pa and fb follows pb while enabled, and both rest at vdd with the gates, so the
+* path draws nothing while disabled. The 0.2 pF midpoint keeps the loop-rate ripple off
+* the gates, where it moved the delay with the period. Twice this feedback moved the delay
+* between the bit-3 and reference periods by 0.56 ps at tt. The resistors are rppd because
+* with rhigh the operating point found the midpoint singular in some mismatch samples.
+XMfa_p1 fa pb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMfa_p2 fa enbuf vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMfa_n1 fa pb fan vss sg13_lv_nmos w=0.5u l=0.13u
+XMfa_n2 fan enbuf vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMfb_p1 fb pa vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMfb_p2 fb enbuf vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMfb_n1 fb pa fbn vss sg13_lv_nmos w=0.5u l=0.13u
+XMfb_n2 fbn enbuf vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRfa1 fa mfa vss rppd w=0.5u l=830u b=0
+XRfa2 mfa g1 vss rppd w=0.5u l=830u b=0
+XCfa mfa vss cap_cmim w=11.5u l=11.5u
+XRfb1 fb mfb vss rppd w=0.5u l=830u b=0
+XRfb2 mfb g2 vss rppd w=0.5u l=830u b=0
+XCfb mfb vss cap_cmim w=11.5u l=11.5u
+
 * CLOCK OUTPUT
 XMck_p clk_out pb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMck_n clk_out pb vss vss sg13_lv_nmos w=2u l=0.13u

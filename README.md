@@ -31,7 +31,10 @@ line (see Drawn core), and the other blocks as schematics. Rows not met, and par
 are listed in `signoff/pending`.
 
 The figures come from a whole `signoff run signoff/borlag.toml` of commit c4dc43f, which judges
-every corner of every row, as the clean-clone CI run (`bash .ci/run`) does. A single bench at one corner is `signoff sim
+every corner of every row, as the clean-clone CI run (`bash .ci/run`) does, except the bit-delay,
+start-up, comparator and calibrated-error rows. Those come from `signoff sim` runs of their
+benches at each corner with the comparator's duty feedback, the bit delays with its first rhigh
+resistors of the same value (design notes, "Loop stopped after the state step at ss_hot"). A single bench at one corner is `signoff sim
 signoff/borlag.toml BENCH --corner CORNER`.
 
 | Row | Limit | tt | Other corners | Bench |
@@ -42,18 +45,18 @@ signoff/borlag.toml BENCH --corner CORNER`.
 | Input and output return loss, all states | 10 dB min | 13.09 and 13.20 dB | 11.92 and 11.92 dB at ss_hot | sparams |
 | RMS amplitude error across states (stretch) | 1.2 dB max | 0.83 dB | 0.89 dB at ss_cold | sparams |
 | Input P1dB at 2.4 GHz, reference and state 15 | -3 dBm min | 10.03 and 9.81 dBm | 6.87 and 6.12 dBm at ff_hot | p1db |
-| Bit delay from the loop against group delay, corrected | 2 ps max | 0.23 ps (raw 0.66 ps) | 6.77 ps at ss_hot (raw 9.07), 2.60 ps at ss_cold (raw 4.51) (missed) | loop |
+| Bit delay from the loop against group delay, corrected | 2 ps max | 0.39 ps | 7.31 ps at ss_hot, 2.66 ps at ss_cold (missed) | loop |
 | States that oscillate and divide by exactly 8 | 5 | 5 | 5 | loop |
 | Start-up to a settled oscillation | 20 ns max | 8.6 ns | 12.0 ns at ss_cold | loop |
-| Loop start-up with mismatch, 10 samples | 2 states | 2 in every sample | 2 in every sample | startup |
+| Loop start-up with mismatch, 20 samples, reference held to 100 ns and bit 3 to 130 ns | 2 states | 2 in every sample | 2 in every sample | startup |
 | Calibration states completed by the whole circuit | 5 | 5 | tt only | whole |
 | Calibration current, macro plus routed sequencer | 12 mA max | 9.70 mA | tt only | whole, flow |
-| Comparator delay change over 3 dB of loop swing | 0.7 ps max | 5.25 ps (missed) | 30.21 ps at ss_hot (missed at every corner) | comparator |
-| Comparator delay change between loop periods | 0.5 ps max | 0.49 ps | 0.65 ps at ss_hot (missed) | comparator |
-| Comparator delay change between reference and bit-3 loop waveforms (own row) | 0.8 ps max | 1.04 ps (missed) | 5.58 ps at ss_hot, met at ff_cold only | comparator |
+| Comparator delay change over 3 dB of loop swing | 0.7 ps max | 5.64 ps (missed) | 30.78 ps at ss_hot (missed at every corner) | comparator |
+| Comparator delay change between loop periods | 0.5 ps max | 0.47 ps | 0.38 ps at ss_cold | comparator |
+| Comparator delay change between reference and bit-3 loop waveforms (own row) | 0.8 ps max | 1.13 ps (missed) | 6.16 ps at ss_hot, met at ff_cold only | comparator |
 | Static current at 125 C (stretch) | 5 uA max | 1.81 uA | 7.16 uA at ff (missed) | static |
 | Model against transistors, state-15 group delay at 3 GHz | 3 ps max | 1.68 ps | 2.62 ps at ff_cold | model |
-| Calibrated RMS delay error, 20 seeds (model periods, corrected) | 5 ps max | 0.83 to 1.87 ps | 3.10 to 20.23 ps at ss_hot over 19 seeds (missed), 3.36 ps at ss_cold | calibration |
+| Calibrated RMS delay error, 20 seeds (model periods, corrected) | 5 ps max | 0.68 to 1.77 ps over 19 seeds (seed 11 without a figure) | 3.19 to 4.15 ps at ss_hot | calibration |
 | Sequencer bench failures | 0 | 0 | tt only | seq_bench |
 | Unknown outputs after reset (Icarus) | 0 | 0 | tt only | seq_reset |
 | Routed sequencer setup and hold slack, 5% derate | 0 ns min | | +0.123 ns (slow), +0.122 ns (fast) | flow |
@@ -85,18 +88,24 @@ with an 8 ps step limit instead of 4 ps, which halved its runs and moved the fir
 and the offsets by 0.004 mV in samples 1 and 2 at tt
 (`signoff sim signoff/borlag.toml startup --corner tt --samples 2`).
 
-The startup bench also opens the loop in each sample's run and feeds a 30 mV, 8 ns triangle to
-the comparator, whose offset is the mean first-pair gate differential at its output's up and down
-trips. The table gives the offsets and the time from the cal edge to the first full-swing edge
-over the ten samples at each corner of the `signoff run signoff/borlag.toml` of commit c4dc43f.
+The startup bench enables the loop in each mismatch sample in the reference state, as the
+sequencer does, and steps it to bit 3, the state of the smallest sense swing, at 100 ns, once the
+input coupling has settled. A state counts when its loop holds a steady full swing over the last
+20 ns of the state. The same sample's run then opens the loop and feeds a 30 mV, 8 ns triangle
+to the comparator, whose offset is the mean first-pair gate differential at its last down trip
+and the up trip after it. The comparator's output feeds its own mean back to the coupled gates,
+so a threshold off the middle of the sense swing is pulled back and a stopped loop restarts. The
+table gives the 20 samples at each corner (`signoff sim signoff/borlag.toml startup --corner
+CORNER --samples 20`, with the comparator of this page). Their 130 ns run takes about 20 s of
+CPU a sample.
 
-| Corner | Offset | Negative and positive samples | First edge, reference | First edge, bit 3 | Samples that start both states |
-|---|---|---|---|---|---|
-| tt | -4.83 to 8.45 mV | 3 and 7 | 1.33 to 1.48 ns | 1.33 to 1.48 ns | 10 |
-| ss_hot | -4.89 to 10.01 mV | 3 and 7 | 1.81 to 2.13 ns | 1.81 to 2.14 ns | 10 |
-| ss_cold | -12.16 to 5.24 mV | 8 and 2 | 2.03 to 2.25 ns | 2.03 to 2.25 ns | 10 |
-| ff_cold | -4.75 to 8.15 mV | 3 and 7 | 0.98 to 1.07 ns | 0.98 to 1.07 ns | 10 |
-| ff_hot | -4.97 to 7.80 mV | 3 and 7 | 0.97 to 1.11 ns | 0.97 to 1.11 ns | 10 |
+| Corner | Offset | Negative and positive samples | First edge, reference | Reference period at 100 ns | Bit-3 period at 130 ns | Samples that hold both states |
+|---|---|---|---|---|---|---|
+| tt | -4.82 to 8.46 mV | 8 and 12 | 1.41 to 1.61 ns | 0.882 to 0.907 ns | 1.104 to 1.130 ns | 20 |
+| ss_hot | -4.87 to 10.37 mV | 5 and 15 | 1.96 to 2.33 ns | 1.214 to 1.271 ns | 1.463 to 1.520 ns | 20 |
+| ss_cold | -4.08 to 8.53 mV | 7 and 13 | 2.21 to 2.52 ns | 1.142 to 1.205 ns | 1.385 to 1.448 ns | 20 |
+| ff_cold | -4.74 to 8.18 mV | 8 and 12 | 1.03 to 1.14 ns | 0.724 to 0.742 ns | 0.929 to 0.950 ns | 20 |
+| ff_hot | -4.97 to 7.83 mV | 8 and 12 | 1.01 to 1.16 ns | 0.757 to 0.774 ns | 0.967 to 0.985 ns | 20 |
 
 ![S-parameters of all 16 states at tt](doc/img/sparams_tt.png)
 

@@ -80,7 +80,9 @@ their best-case models at the fast ones.
 ## Results
 
 Every figure below comes from a whole `signoff run signoff/borlag.toml` of commit c4dc43f, which
-the clean-clone CI run (`bash .ci/run`) repeats on the commit that carries this page. Its verdict
+the clean-clone CI run (`bash .ci/run`) repeats on the commit that carries this page, except the
+bit-delay, start-up, comparator and calibrated-error rows, which come from `signoff sim` runs of
+their benches at each corner with the comparator's duty feedback (README, Results). Its verdict
 is OPEN, because the rows below that are not met stand on the pending list. The run column names the bench and what it simulates:
 
 - sparams, p1db, loop, startup, whole and static: transistors, with the extracted DPDT and SPDT in
@@ -104,17 +106,17 @@ bench keeps some blocks schematic. The decks of those runs list the DPDT and SPD
 | Output return loss, all states | 10 dB min | 13.20 dB | 11.92 dB at ss_hot | met | sparams |
 | Input P1dB at 2.4 GHz, reference state | -3 dBm min | 10.03 dBm | 6.87 dBm at ff_hot | met | p1db |
 | Input P1dB at 2.4 GHz, state 15 | -3 dBm min | 9.81 dBm | 6.12 dBm at ff_hot | met | p1db |
-| Bit delay from the loop against group delay, corrected | 2 ps max | 0.23 ps (raw 0.66 ps) | 6.77 ps at ss_hot (raw 9.07 ps), 2.60 ps at ss_cold (raw 4.51 ps) | missed at ss_hot and ss_cold | loop |
+| Bit delay from the loop against group delay, corrected | 2 ps max | 0.39 ps | 7.31 ps at ss_hot, 2.66 ps at ss_cold | missed at ss_hot and ss_cold | loop |
 | States that oscillate and divide by exactly 8 | 5 | 5 | 5 | met | loop |
 | Start-up to a settled oscillation | 20 ns max | 8.59 ns | 12.04 ns at ss_cold | met | loop |
-| Loop start-up with mismatch, 10 samples | 2 states | 2 in every sample | 2 in every sample | met | startup |
+| Loop start-up with mismatch, 20 samples, reference held to 100 ns and bit 3 to 130 ns | 2 states | 2 in every sample | 2 in every sample | met | startup |
 | Calibration states completed by the whole circuit | 5 | 5 | tt only | met | whole |
 | Calibration current, macro and routed sequencer | 12 mA max | 9.70 mA | tt only | met | whole and flow |
-| Calibrated RMS delay error, 20 seeds, corrected | 5 ps max | 0.83 to 1.87 ps | 3.10 to 20.23 ps at ss_hot (19 seeds), 1.21 to 3.36 ps at ss_cold | missed at ss_hot, one ss_hot seed without a figure | calibration |
+| Calibrated RMS delay error, 20 seeds, corrected | 5 ps max | 0.68 to 1.77 ps (19 seeds) | 3.19 to 4.15 ps at ss_hot | met at every corner but tt, where seed 11 has no figure | calibration |
 | Model against transistors, state-15 group delay at 3 GHz | 3 ps max | 1.68 ps | 2.62 ps at ff_cold | met | model |
-| Comparator delay change over 3 dB of loop swing | 0.7 ps max | 5.25 ps | 30.21 ps at ss_hot | missed at every corner | comparator |
-| Comparator delay change between loop periods | 0.5 ps max | 0.49 ps | 0.65 ps at ss_hot | missed at ss_hot | comparator |
-| Comparator delay change between reference and bit-3 loop waveforms (own row) | 0.8 ps max | 1.04 ps | 5.58 ps at ss_hot, 2.82 ps at ss_cold | met at ff_cold only | comparator |
+| Comparator delay change over 3 dB of loop swing | 0.7 ps max | 5.64 ps | 30.78 ps at ss_hot | missed at every corner | comparator |
+| Comparator delay change between loop periods | 0.5 ps max | 0.47 ps | 0.38 ps at ss_cold | met | comparator |
+| Comparator delay change between reference and bit-3 loop waveforms (own row) | 0.8 ps max | 1.13 ps | 6.16 ps at ss_hot, 3.16 ps at ss_cold | met at ff_cold only | comparator |
 | Divider alone divides 6 GHz by exactly 8 | 1 | 1 | 0 at ss_hot and ss_cold | missed at ss_hot and ss_cold | divider |
 | Sequencer bench failures | 0 | 0 | tt only | met | seq_bench |
 | Unknown outputs after reset | 0 | 0 | no corner | met | seq_reset |
@@ -138,9 +140,9 @@ Each row below but the stretch row stands on the pending list with its figures.
   still linear at the sense swing and their lag follows each state's sense edge. The correction of
   the reference period does not take that out. A settled comparator with an NMOS drive and a 6 mA
   drive on the present chain were built and not kept (design notes).
-- Calibrated RMS delay error at ss_hot, for the same reason in the model's loop.
-- Comparator delay change between the reference and bit-3 loop waveforms (own row, 0.8 ps), over
-  3 dB of input at every corner, and between loop periods at ss_hot. The comparator's first
+- Calibrated RMS delay error at tt, where the comparator noise deck of seed 11 meets a singular matrix in its operating point, inside an rppd of the duty feedback.
+- Comparator delay change between the reference and bit-3 loop waveforms (own row, 0.8 ps), and
+  over 3 dB of input at every corner. The comparator's first
   stages are not limiting at the sense swing.
 - Divider at 6 GHz at the slow corners. It divides correctly up to 5 GHz there, and the loops at
   those corners run below 1 GHz. Three first stages were tried, and the row is marked out of reach

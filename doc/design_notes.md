@@ -476,6 +476,37 @@ chain" and "Slow coupling and a cleared start window on the four-pair chain").
 - Fix: none yet. The sign-off corners start all ten samples, and the crossing stands in the
   review table as missed.
 
+### Loop stopped after the state step at ss_hot
+- Failed: with 20 mismatch samples, each enabled in the reference state and stepped to bit 3
+  at 100 ns, samples 7 and 14 at ss_hot (+9.99 and +10.37 mV) lost the loop within 20 ns of
+  the step, and their reference periods rose from 1309 to 1332 ps over the 20 ns before it
+  (`signoff sim signoff/borlag.toml startup --corner ss_hot --samples 20`). Sample 7's own deck
+  run to 300 ns without the step stopped at 158 ns. The other corners started and held every
+  sample.
+- Cause: the input coupling centres the sense waveform on its mean, not on the comparator's
+  threshold. With +10 mV of offset on a 40 mV sense swing, the gate differential of sample 7
+  moved from -18 to +21 mV at 20 ns to -22 to +16 mV at 150 ns, so the rising decisions came
+  later until the loop stopped. A stopped loop stays stopped, because the coupling then holds
+  the gates on the side of the threshold that the offset sets. The kick at enable acts on the
+  first decision only and opposes offsets of the other sign.
+- Fix: the comparator's complementary outputs drive its coupled gates through a filtered
+  feedback path, so the mean output pulls the threshold back to the middle of the swing and a
+  stopped loop restarts. With 470 kohm from pa and pb straight to the gates (7% of the bias
+  path), samples 7 and 14 ran both states to 300 ns, but the comparator bench's delay change
+  between loop periods went from 0.49 to 0.99 ps at tt, because the loop-rate ripple reached
+  the gates. With 470 kohm split by a 0.2 pF midpoint it read 0.56 ps, since the fed-back mean
+  follows the duty cycle and so the period. The kept form has 940 kohm (4%) split by 0.2 pF,
+  and two NAND gates on the enable hold both paths at vdd while disabled, so the static
+  current at 125 C stays 1.81 uA at tt (4.70 uA with the ungated resistors). It reads 0.48 ps
+  between periods at tt (`signoff sim signoff/borlag.toml comparator --corner tt`), all 20
+  samples hold both states at every corner, and samples 7 and 14 at ss_hot still run at 300 ns
+  with the step at 150 ns (copies of their run decks, rhigh form). The resistors were first rhigh, and two
+  of 20 calibration runs at tt and at ff_hot stopped on a singular matrix at the midpoint in
+  their operating point (`signoff sim signoff/borlag.toml calibration --corner CORNER`). rppd
+  of the same value cleared the failed sample's noise deck, so the path is rppd. The correction
+  table was generated again with the rhigh form (`make correction`), whose reference periods
+  the rppd form keeps.
+
 ## Divider
 
 ### Clock gate at the slow corners
@@ -543,6 +574,17 @@ chain" and "Slow coupling and a cleared start window on the four-pair chain").
   the limiter tails, should bring the total near 3 uA. With the comparator's single conversion
   stage the figure is 7.11 uA at both ff corners at 125 C and 1.79 uA at tt at 125 C (`signoff run
   signoff/borlag.toml` on a clean clone).
+
+### Offset read at ss_cold
+- Failed: the start-up bench gave comparator offsets of -12.16 to +5.24 mV at ss_cold, eight
+  of ten negative, and -10.0 mV for the comparator without mismatch
+  (`signoff sim signoff/borlag.toml startup --corner ss_cold --samples 0`).
+- Cause: the read took the output's first edges after cal as trips. At ss_cold the first edge
+  answers the enable 2.3 ns after cal, after the triangle's first peak, at a gate differential
+  of -29 mV. An 80 ns copy of the offset run gives +0.49 mV from its settled trips.
+- Fix: the read takes the last down trip and the up trip after it. The 20 samples at ss_cold
+  give -4.12 to +8.45 mV (same command with `--samples 20`), and a test holds an output that
+  wakes after the triangle's peak.
 
 ## Sequencer
 
