@@ -33,8 +33,8 @@ are listed in `signoff/pending`.
 The figures come from a whole `signoff run signoff/borlag.toml` of commit c4dc43f, which judges
 every corner of every row, as the clean-clone CI run (`bash .ci/run`) does, except the bit-delay,
 start-up, comparator and calibrated-error rows. Those come from `signoff sim` runs of their
-benches at each corner with the comparator's duty feedback, the bit delays with its first rhigh
-resistors of the same value (design notes, "Loop stopped after the state step at ss_hot"). A single bench at one corner is `signoff sim
+benches at each corner with the comparator's duty feedback (design notes, "Loop stopped after
+the state step at ss_hot"). A single bench at one corner is `signoff sim
 signoff/borlag.toml BENCH --corner CORNER`.
 
 | Row | Limit | tt | Other corners | Bench |
@@ -45,7 +45,7 @@ signoff/borlag.toml BENCH --corner CORNER`.
 | Input and output return loss, all states | 10 dB min | 13.09 and 13.20 dB | 11.92 and 11.92 dB at ss_hot | sparams |
 | RMS amplitude error across states (stretch) | 1.2 dB max | 0.83 dB | 0.89 dB at ss_cold | sparams |
 | Input P1dB at 2.4 GHz, reference and state 15 | -3 dBm min | 10.03 and 9.81 dBm | 6.87 and 6.12 dBm at ff_hot | p1db |
-| Bit delay from the loop against group delay, corrected | 2 ps max | 0.39 ps | 7.31 ps at ss_hot, 2.66 ps at ss_cold (missed) | loop |
+| Bit delay from the loop against group delay, corrected | 2 ps max | 0.58 ps | 7.55 ps at ss_hot, 2.41 ps at ss_cold (missed) | loop |
 | States that oscillate and divide by exactly 8 | 5 | 5 | 5 | loop |
 | Start-up to a settled oscillation | 20 ns max | 8.6 ns | 12.0 ns at ss_cold | loop |
 | Loop start-up with mismatch, 20 samples, reference held to 100 ns and bit 3 to 130 ns | 2 states | 2 in every sample | 2 in every sample | startup |

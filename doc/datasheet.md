@@ -106,7 +106,7 @@ bench keeps some blocks schematic. The decks of those runs list the DPDT and SPD
 | Output return loss, all states | 10 dB min | 13.20 dB | 11.92 dB at ss_hot | met | sparams |
 | Input P1dB at 2.4 GHz, reference state | -3 dBm min | 10.03 dBm | 6.87 dBm at ff_hot | met | p1db |
 | Input P1dB at 2.4 GHz, state 15 | -3 dBm min | 9.81 dBm | 6.12 dBm at ff_hot | met | p1db |
-| Bit delay from the loop against group delay, corrected | 2 ps max | 0.39 ps | 7.31 ps at ss_hot, 2.66 ps at ss_cold | missed at ss_hot and ss_cold | loop |
+| Bit delay from the loop against group delay, corrected | 2 ps max | 0.58 ps | 7.55 ps at ss_hot, 2.41 ps at ss_cold | missed at ss_hot and ss_cold | loop |
 | States that oscillate and divide by exactly 8 | 5 | 5 | 5 | met | loop |
 | Start-up to a settled oscillation | 20 ns max | 8.59 ns | 12.04 ns at ss_cold | met | loop |
 | Loop start-up with mismatch, 20 samples, reference held to 100 ns and bit 3 to 130 ns | 2 states | 2 in every sample | 2 in every sample | met | startup |
