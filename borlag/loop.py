@@ -204,7 +204,8 @@ def read_startup(path, vdd):
     start, edges = clock_after_cal(path, time, clock, cal, vdd)
     steps = falling_edges(time, out_sel, vdd)
     if len(steps) != 1 or steps[0] <= start:
-        raise MeasurementError(f"{path}: out_sel must fall once after cal, it falls {len(steps)} times")
+        raise MeasurementError(f"{path}: out_sel must fall once after cal, it falls {len(steps)} times"
+                               + (" and first before cal" if len(steps) and steps[0] <= start else ""))
     step = steps[0]
     reference = edges[edges < step]
     first = reference[0] - start if len(reference) >= LEAST_EDGES else None

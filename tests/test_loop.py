@@ -235,11 +235,10 @@ def write_startup(folder, clock_start=3e-9, ref_stop=None, b3_stop=None, b3_rest
         bit3 = square(time, 600e-12, b3_restart)
         clock = np.where((time >= b3_restart) & (time < (b3_stop if b3_stop is not None else length)), bit3, clock)
     cal = VDD * np.clip((time - START) / 50e-12 + 0.5, 0, 1)
-    out_sel = np.full_like(time, VDD)
-    for k in range(steps):
-        out_sel = np.where((time > step_at + k * 5e-9) & (time < step_at + k * 5e-9 + 2e-9), 0.0, out_sel)
-    if steps == 1:
-        out_sel = np.where(time > step_at, 0.0, VDD)
+    # Each step but the last returns high 2 ns after it falls.
+    falls = step_at + 5e-9 * np.arange(steps)
+    low = (time > falls[-1]) | np.any((time[:, None] > falls[:-1]) & (time[:, None] < falls[:-1] + 2e-9), axis=1)
+    out_sel = np.where(low, 0.0, VDD)
     np.savetxt(folder / "start.dat", np.column_stack([time, clock, time, cal, time, out_sel]))
 
 
