@@ -2,6 +2,10 @@ Borlag line input P1dB at 2.4 GHz, reference state and state 15
 
 .include $ROOT/spice/ttd_line.spice
 
+* Wire estimates of schematic switch cells (spice/ttd_line.spice): off for the extracted cells
+* that signoff gives this deck; borlag.schematic sets 1 where it runs the deck on schematic cells.
+.param line_wires = 0
+
 .param code = 0
 .param b0 = {code - 2 * floor(code / 2)}
 .param b1 = {floor(code / 2) - 2 * floor(code / 4)}
@@ -29,7 +33,7 @@ Rcal cal 0 1k
 Bemf emf 0 V = 0.112468 * pow(10, floor(time / 5n) / 20) * sin(2 * pi * 2.4e9 * time)
 Rsource emf rf_in 50
 
-X1 rf_in rf_out ta_in tb_in ta_out tb_out in_sel out_sel cal x1 x2 x3 vdd 0 ttd_line
+X1 rf_in rf_out ta_in tb_in ta_out tb_out in_sel out_sel cal x1 x2 x3 vdd 0 ttd_line wires={line_wires}
 Rload rf_out 0 50
 Cta_in ta_in 0 20f   ; comparator pin estimate
 Ctb_in tb_in 0 20f

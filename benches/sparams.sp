@@ -2,6 +2,10 @@ Borlag line S-parameters, all 16 codes, calibration off
 
 .include $ROOT/spice/ttd_line.spice
 
+* Wire estimates of schematic switch cells (spice/ttd_line.spice): off for the extracted cells
+* that signoff gives this deck; borlag.schematic sets 1 where it runs the deck on schematic cells.
+.param line_wires = 0
+
 .param code = 0
 .param b0 = {code - 2 * floor(code / 2)}
 .param b1 = {floor(code / 2) - 2 * floor(code / 4)}
@@ -26,7 +30,7 @@ Rcal cal 0 1k
 * LINE DRIVEN FROM RF_IN
 Vp1 e1 0 dc 0 ac 1
 Rp1 e1 in1 50
-X1 in1 out1 ta_in1 tb_in1 ta_out1 tb_out1 in_sel out_sel cal x1 x2 x3 vdd 0 ttd_line
+X1 in1 out1 ta_in1 tb_in1 ta_out1 tb_out1 in_sel out_sel cal x1 x2 x3 vdd 0 ttd_line wires={line_wires}
 Rl1 out1 0 50
 Cta_in1 ta_in1 0 20f   ; comparator pin estimate
 Ctb_in1 tb_in1 0 20f
@@ -36,7 +40,7 @@ Ctb_out1 tb_out1 0 20f
 * LINE DRIVEN FROM RF_OUT
 Vp2 e2 0 dc 0 ac 1
 Rp2 e2 out2 50
-X2 in2 out2 ta_in2 tb_in2 ta_out2 tb_out2 in_sel out_sel cal x1 x2 x3 vdd 0 ttd_line
+X2 in2 out2 ta_in2 tb_in2 ta_out2 tb_out2 in_sel out_sel cal x1 x2 x3 vdd 0 ttd_line wires={line_wires}
 Rl2 in2 0 50
 Cta_in2 ta_in2 0 20f   ; comparator pin estimate
 Ctb_in2 tb_in2 0 20f

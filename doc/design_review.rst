@@ -377,3 +377,9 @@ Each names its command in doc/design_notes.md or in the covering row. Where a co
      - fails a row
      - Filtered feedback of the mean output to the coupled gates.
      - row ``loop_startup_mismatch``, 20 samples
+   * - 40
+     - The schematic line read 9.11 dB of return loss at ss_cold: its cells lacked the drawn
+       wiring that sized the inductors.
+     - fails a row
+     - Wire estimates on the schematic cells' RF nets in the line.
+     - rows ``input_return_loss_schematic`` and ``output_return_loss_schematic``

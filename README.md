@@ -26,15 +26,17 @@ rf_in -- L -- SPDT ==A: 12.5 ps== DPDT1 ==A: 25 ps== DPDT2 ==A: 50 ps== DPDT3 ==
 
 ## Results
 
-Every figure below is simulated with the drawn DPDT and SPDT extracted in every instance of the
-line (see Drawn core), and the other blocks as schematics. Rows not met, and parts not built yet,
-are listed in `signoff/pending`.
+The rows marked "schematic cells" run the line with the schematic DPDT and SPDT and their wire
+estimates (benches sparams_schematic and p1db_schematic, see Drawn core). Every other figure is
+simulated with the drawn DPDT and SPDT extracted in every instance of the line. The other blocks
+are schematics. Rows not met, and parts not built yet, are listed in `signoff/pending`.
 
 The figures come from a whole `signoff run signoff/borlag.toml` of commit c4dc43f, which judges
 every corner of every row, as the clean-clone CI run (`bash .ci/run`) does, except the bit-delay,
-start-up, comparator and calibrated-error rows. Those come from `signoff sim` runs of their
-benches at each corner with the comparator's duty feedback (design notes, "Loop stopped after
-the state step at ss_hot"). A single bench at one corner is `signoff sim
+start-up, comparator, calibrated-error and schematic-cell rows. Those come from `signoff sim`
+runs of their benches at each corner, with the comparator's duty feedback (design notes, "Loop
+stopped after the state step at ss_hot") and the schematic cells' wire estimates (design notes,
+"Schematic line without the drawn cells' wiring"). A single bench at one corner is `signoff sim
 signoff/borlag.toml BENCH --corner CORNER`.
 
 | Row | Limit | tt | Other corners | Bench |
@@ -45,6 +47,10 @@ signoff/borlag.toml BENCH --corner CORNER`.
 | Input and output return loss, all states | 10 dB min | 13.09 and 13.20 dB | 11.92 and 11.92 dB at ss_hot | sparams |
 | RMS amplitude error across states (stretch) | 1.2 dB max | 0.83 dB | 0.89 dB at ss_cold | sparams |
 | Input P1dB at 2.4 GHz, reference and state 15 | -3 dBm min | 10.03 and 9.81 dBm | 6.87 and 6.12 dBm at ff_hot | p1db |
+| Relative delay of state 15 at 3 GHz, schematic cells | 165 to 205 ps | 188.38 ps | 179.22 to 197.41 ps | sparams_schematic |
+| Non-monotonic steps at 3 GHz, schematic cells | 0 | 0 | 0 | sparams_schematic |
+| Input and output return loss, all states, schematic cells | 10 dB min | 13.07 and 13.18 dB | 11.90 and 11.91 dB at ss_hot | sparams_schematic |
+| Input P1dB at 2.4 GHz, reference and state 15, schematic cells | -3 dBm min | 9.90 and 10.06 dBm | 6.43 and 6.35 dBm at ff_hot | p1db_schematic |
 | Bit delay from the loop against group delay, corrected | 2 ps max | 0.58 ps | 7.55 ps at ss_hot, 2.41 ps at ss_cold (missed) | loop |
 | States that oscillate and divide by exactly 8 | 5 | 5 | 5 | loop |
 | Start-up to a settled oscillation | 20 ns max | 8.6 ns | 12.0 ns at ss_cold | loop |
@@ -234,6 +240,14 @@ extraction the nodes read 415 fF (DPDT) and 532 fF (SPDT) at tt (`signoff sim si
 switch --corner tt`). The inductors are sized from 410 and 528 fF, which the nodes read before
 the merge kept every finger's fringe capacitance. Resizing them moves the line's figures by at
 most 0.01 dB and 0.1 ps.
+
+The schematic cells' conducting nodes are 239.1 fF (SPDT) and 268.2 fF (DPDT) at tt, so a line of
+schematic cells sets `wires=1` on `ttd_line`, which puts half of each difference from 528 and
+410 fF, 144 fF and 71 fF, on every RF net of each cell as its wire estimate. They sit in the
+line, outside the cells, so the cells' LVS does not see them, and a line of extracted cells keeps
+`wires=0`. The benches sparams_schematic and p1db_schematic (`borlag/schematic.py`) run the
+sparams and p1db decks on that line for the specification's schematic rows, and give 13.07 and
+13.18 dB of return loss at tt against 13.09 and 13.20 dB on the extracted line.
 
 With both cells extracted in every instance, a whole `signoff run signoff/borlag.toml` on a clean
 clone gave a reference-state loss of 4.10 dB at tt and 4.86 dB at ss_hot, the worst corner, and

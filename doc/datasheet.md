@@ -6,9 +6,11 @@ SPDT, three DPDTs and an output SPDT pick, in each of four stages, a delay rail 
 or a thru rail. At start-up the macro closes its own line into an oscillation loop through a
 comparator, and a sequencer turns the loop periods into stored bit delays.
 
-The DPDT and SPDT are drawn and are simulated from their extraction in every instance of the line.
-The comparator, divider, inductors and rails are simulated from their schematics, and the
-sequencer is RTL.
+The DPDT and SPDT are drawn and are simulated from their extraction in every instance of the line,
+except in the rows that the specification sets on the schematic (delay, return loss and P1dB),
+which are also given on a line of the schematic DPDT and SPDT with their wire estimates. The
+comparator, divider, inductors and rails are simulated from their schematics, and the sequencer
+is RTL.
 
 ## Pins
 
@@ -81,12 +83,14 @@ their best-case models at the fast ones.
 
 Every figure below comes from a whole `signoff run signoff/borlag.toml` of commit c4dc43f, which
 the clean-clone CI run (`bash .ci/run`) repeats on the commit that carries this page, except the
-bit-delay, start-up, comparator and calibrated-error rows, which come from `signoff sim` runs of
-their benches at each corner with the comparator's duty feedback (README, Results). Its verdict
+bit-delay, start-up, comparator, calibrated-error and schematic-cell rows, which come from
+`signoff sim` runs of their benches at each corner (README, Results). Its verdict
 is OPEN, because the rows below that are not met stand on the pending list. The run column names the bench and what it simulates:
 
 - sparams, p1db, loop, startup, whole and static: transistors, with the extracted DPDT and SPDT in
   every instance and the other blocks from their schematics.
+- sparams_schematic and p1db_schematic: the same decks on a line of the schematic DPDT and SPDT,
+  with a wire estimate on every RF net of each cell (README, Drawn core).
 - comparator: the comparator's schematic between extracted SPDTs.
 - divider: the divider's schematic.
 - model: the Verilog-A line model, whose parameters come from block runs of the extracted cells,
@@ -106,6 +110,12 @@ bench keeps some blocks schematic. The decks of those runs list the DPDT and SPD
 | Output return loss, all states | 10 dB min | 13.20 dB | 11.92 dB at ss_hot | met | sparams |
 | Input P1dB at 2.4 GHz, reference state | -3 dBm min | 10.03 dBm | 6.87 dBm at ff_hot | met | p1db |
 | Input P1dB at 2.4 GHz, state 15 | -3 dBm min | 9.81 dBm | 6.12 dBm at ff_hot | met | p1db |
+| Relative delay of state 15 at 3 GHz, schematic cells | 165 to 205 ps | 188.38 ps | 197.41 ps at ss_hot, 179.22 ps at ff_cold | met | sparams_schematic |
+| Non-monotonic steps at 3 GHz, schematic cells | 0 | 0 | 0 | met | sparams_schematic |
+| Input return loss, all states, schematic cells | 10 dB min | 13.07 dB | 11.90 dB at ss_hot | met | sparams_schematic |
+| Output return loss, all states, schematic cells | 10 dB min | 13.18 dB | 11.91 dB at ss_hot | met | sparams_schematic |
+| Input P1dB at 2.4 GHz, reference state, schematic cells | -3 dBm min | 9.90 dBm | 6.43 dBm at ff_hot | met | p1db_schematic |
+| Input P1dB at 2.4 GHz, state 15, schematic cells | -3 dBm min | 10.06 dBm | 6.35 dBm at ff_hot | met | p1db_schematic |
 | Bit delay from the loop against group delay, corrected | 2 ps max | 0.58 ps | 7.55 ps at ss_hot, 2.41 ps at ss_cold | missed at ss_hot and ss_cold | loop |
 | States that oscillate and divide by exactly 8 | 5 | 5 | 5 | met | loop |
 | Start-up to a settled oscillation | 20 ns max | 8.59 ns | 12.04 ns at ss_cold | met | loop |

@@ -36,6 +36,19 @@ run that showed it is named with each one.
   `code.dat`.
 - Fix: the deck walks a list of file names with foreach.
 
+### Schematic line without the drawn cells' wiring
+- Failed: the line with the schematic DPDT and SPDT read 9.46 and 9.41 dB of input and output
+  return loss at tt and 9.11 and 9.04 dB at ss_cold, worst at code 4 near 4.9 GHz
+  (`signoff sim signoff/borlag.toml sparams_schematic --corner CORNER`, wire estimates set to 0).
+- Cause: every inductor that meets a switch node is sized from the drawn cells' node capacitance
+  (528 fF SPDT, 410 fF DPDT), and the schematic cells' conducting nodes are 239 and 268 fF at tt,
+  so the schematic line is no longer a 50 ohm line. The signoff benches ran the line with the
+  extracted cells alone, so the schematic line was never simulated.
+- Fix: with `wires=1` the line puts half of each difference, 144 fF (SPDT) and 71 fF (DPDT), on
+  every RF net of a schematic cell, outside the cells, where their LVS does not see it. The
+  schematic line reads 13.07 and 13.18 dB at tt and 11.90 and 11.91 dB at ss_hot, the worst
+  corner (same command).
+
 ## Drawn cells
 
 ### SPDT series rows with generator stripes
