@@ -165,8 +165,12 @@ Cw_clk clk_out 0 10f
 .control
 {osdi}
 set num_threads=1
-* KLU gives wrong .noise results, so this run uses Sparse.
-option sparse
+* KLU gives wrong .noise results, so this run uses Sparse. The comparator at its balance point,
+* with the duty feedback closed, does not converge by Newton from zero at any seed, and ngspice
+* falls back to gmin stepping. In some samples that first Newton pass met a singular pivot at
+* an internal node of a duty-feedback rppd before the fall-back (tt seed 11), so noopiter starts
+* each operating point with gmin stepping, which reaches the same point.
+option sparse noopiter
 op
 let source_v = {sense_mean} * v(source) / v(sense_a)
 alter vsense dc = $&source_v

@@ -383,3 +383,9 @@ Each names its command in doc/design_notes.md or in the covering row. Where a co
      - fails a row
      - Wire estimates on the schematic cells' RF nets in the line.
      - rows ``input_return_loss_schematic`` and ``output_return_loss_schematic``
+   * - 41
+     - The comparator noise deck of tt seed 11 stopped on a singular pivot inside a duty-feedback
+       rppd, in Newton's first pass from zero.
+     - fails a row
+     - Each operating point of that deck starts with gmin stepping (noopiter).
+     - row ``calibrated_rms_error``, 20 seeds

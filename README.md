@@ -62,7 +62,7 @@ signoff/borlag.toml BENCH --corner CORNER`.
 | Comparator delay change between reference and bit-3 loop waveforms (own row) | 0.8 ps max | 1.13 ps (missed) | 6.16 ps at ss_hot, met at ff_cold only | comparator |
 | Static current at 125 C (stretch) | 5 uA max | 1.81 uA | 7.16 uA at ff (missed) | static |
 | Model against transistors, state-15 group delay at 3 GHz | 3 ps max | 1.68 ps | 2.62 ps at ff_cold | model |
-| Calibrated RMS delay error, 20 seeds (model periods, corrected) | 5 ps max | 0.68 to 1.77 ps over 19 seeds (seed 11 without a figure) | 3.19 to 4.15 ps at ss_hot | calibration |
+| Calibrated RMS delay error, 20 seeds (model periods, corrected) | 5 ps max | 0.68 to 1.77 ps over 20 seeds | 3.19 to 4.15 ps at ss_hot | calibration |
 | Sequencer bench failures | 0 | 0 | tt only | seq_bench |
 | Unknown outputs after reset (Icarus) | 0 | 0 | tt only | seq_reset |
 | Routed sequencer setup and hold slack, 5% derate | 0 ns min | | +0.123 ns (slow), +0.122 ns (fast) | flow |
