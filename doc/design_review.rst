@@ -389,3 +389,9 @@ Each names its command in doc/design_notes.md or in the covering row. Where a co
      - fails a row
      - Each operating point of that deck starts with gmin stepping (noopiter).
      - row ``calibrated_rms_error``, 20 seeds
+   * - 42
+     - The datasheet gave the reference loss from the cells' capacitance-only extraction alone;
+       with RC extraction it reads 6.86 dB at tt.
+     - fidelity
+     - The datasheet and README state the extraction and the RC figures.
+     - datasheet, Drawn cells

@@ -28,8 +28,11 @@ rf_in -- L -- SPDT ==A: 12.5 ps== DPDT1 ==A: 25 ps== DPDT2 ==A: 50 ps== DPDT3 ==
 
 The rows marked "schematic cells" run the line with the schematic DPDT and SPDT and their wire
 estimates (benches sparams_schematic and p1db_schematic, see Drawn core). Every other figure is
-simulated with the drawn DPDT and SPDT extracted in every instance of the line. The other blocks
-are schematics. Rows not met, and parts not built yet, are listed in `signoff/pending`.
+simulated with the drawn DPDT and SPDT extracted in every instance of the line, from Magic's
+capacitance-only extraction, which leaves out the resistance of their wiring and of the switch
+bodies' path to their substrate ties; with Magic's RC extraction of the cells the reference-state
+loss misses 6.5 dB at every corner except ff_cold (doc/datasheet.md, Drawn cells). The other
+blocks are schematics. Rows not met, and parts not built yet, are listed in `signoff/pending`.
 
 The figures come from a whole `signoff run signoff/borlag.toml` of commit c4dc43f, which judges
 every corner of every row, as the clean-clone CI run (`bash .ci/run`) does, except the bit-delay,

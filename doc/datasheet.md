@@ -6,11 +6,13 @@ SPDT, three DPDTs and an output SPDT pick, in each of four stages, a delay rail 
 or a thru rail. At start-up the macro closes its own line into an oscillation loop through a
 comparator, and a sequencer turns the loop periods into stored bit delays.
 
-The DPDT and SPDT are drawn and are simulated from their extraction in every instance of the line,
-except in the rows that the specification sets on the schematic (delay, return loss and P1dB),
-which are also given on a line of the schematic DPDT and SPDT with their wire estimates. The
-comparator, divider, inductors and rails are simulated from their schematics, and the sequencer
-is RTL.
+The DPDT and SPDT are drawn and are simulated from Magic's capacitance-only extraction in every
+instance of the line, which leaves out the resistance of their wiring and of the switch bodies'
+path to their substrate ties. With Magic's RC extraction of the cells the reference-state loss
+misses 6.5 dB at every corner except ff_cold (6.86 dB at tt, 8.18 dB at ss_hot; Drawn cells).
+The rows that the specification sets on the schematic (delay, return loss and P1dB) are also
+given on a line of the schematic DPDT and SPDT with their wire estimates. The comparator,
+divider, inductors and rails are simulated from their schematics, and the sequencer is RTL.
 
 ## Pins
 
@@ -100,12 +102,15 @@ is OPEN, because the rows below that are not met stand on the pending list. The 
 
 Note that the run's own table prints every row as met or missed "on the schematic", because each
 bench keeps some blocks schematic. The decks of those runs list the DPDT and SPDT as extracted.
+The extracted DPDT and SPDT are Magic's capacitance-only extraction, which leaves out the
+resistance of their wiring and of the switch bodies' path to their substrate ties. With Magic's
+RC extraction of the cells the reference-state loss misses 6.5 dB at every corner except ff_cold.
 
 | Row | Limit | tt | Worst other corner | Status | Run |
 |---|---|---|---|---|---|
 | Relative delay of state 15 at 3 GHz | 165 to 205 ps | 189.74 ps | 198.27 ps at ss_hot, 181.18 ps at ff_cold | met | sparams |
 | Non-monotonic steps at 3 GHz | 0 | 0 | 0 | met | sparams |
-| Reference-state insertion loss, 0.5 to 6 GHz | 6.5 dB max | 4.23 dB | 4.99 dB at ss_hot | met | sparams |
+| Reference-state insertion loss, 0.5 to 6 GHz | 6.5 dB max | 4.23 dB | 4.99 dB at ss_hot | met on the capacitance-only extraction; with the RC extraction 6.86 dB at tt, missed at every corner but ff_cold | sparams |
 | Input return loss, all states | 10 dB min | 13.09 dB | 11.92 dB at ss_hot | met | sparams |
 | Output return loss, all states | 10 dB min | 13.20 dB | 11.92 dB at ss_hot | met | sparams |
 | Input P1dB at 2.4 GHz, reference state | -3 dBm min | 10.03 dBm | 6.87 dBm at ff_hot | met | p1db |
@@ -273,6 +278,12 @@ areas are 3590 um2 (DPDT) and 5832 um2 (SPDT), and their whole wiring is 342 fF 
 line's capacitance-only extraction their nodes read 410 fF (DPDT) and 528 fF (SPDT) at tt
 (`signoff sim signoff/borlag.toml switch --corner tt`), the values that the inductors are sized
 from. The plots are drawn from the GDS that `make layout` writes.
+
+Magic's RC extraction of the same cells (`signoff extract signoff/dpdt.toml dpdt` and the same
+for spdt, the netlists handed to the sparams bench by `-D dpdt_pex=build/extracted/dpdt.spice
+-D spdt_pex=build/extracted/spdt.spice`) adds the resistance of the cells' wiring and of the
+switch bodies' path to their substrate ties. Its reference-state loss, worst over 0.5 to 6 GHz and at 6 GHz at every corner, is 6.86 dB at
+tt, 8.18 dB at ss_hot, 7.17 dB at ss_cold, 6.22 dB at ff_cold and 7.09 dB at ff_hot.
 
 | DPDT | SPDT |
 |---|---|
