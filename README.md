@@ -36,7 +36,7 @@ blocks are schematics. Rows not met, and parts not built yet, are listed in `sig
 
 The figures come from a whole `signoff run signoff/borlag.toml` of commit c4dc43f, which judges
 every corner of every row, as the clean-clone CI run (`bash .ci/run`) does, except the bit-delay,
-start-up, comparator, calibrated-error and schematic-cell rows. Those come from `signoff sim`
+start-up, comparator, calibrated-error, calibration-current and schematic-cell rows. Those come from `signoff sim`
 runs of their benches at each corner, with the comparator's duty feedback (design notes, "Loop
 stopped after the state step at ss_hot") and the schematic cells' wire estimates (design notes,
 "Schematic line without the drawn cells' wiring"). A single bench at one corner is `signoff sim
@@ -59,7 +59,7 @@ signoff/borlag.toml BENCH --corner CORNER`.
 | Start-up to a settled oscillation | 20 ns max | 8.6 ns | 12.0 ns at ss_cold | loop |
 | Loop start-up with mismatch, 20 samples, reference held to 100 ns and bit 3 to 130 ns | 2 states | 2 in every sample | 2 in every sample | startup |
 | Calibration states completed by the whole circuit | 5 | 5 | tt only | whole |
-| Calibration current, macro plus routed sequencer | 12 mA max | 9.70 mA | tt only | whole, flow |
+| Calibration current, macro plus routed sequencer | 12 mA max | 9.77 mA | tt only | whole, flow |
 | Comparator delay change over 3 dB of loop swing | 0.7 ps max | 5.64 ps (missed) | 30.78 ps at ss_hot (missed at every corner) | comparator |
 | Comparator delay change between loop periods | 0.5 ps max | 0.47 ps | 0.38 ps at ss_cold | comparator |
 | Comparator delay change between reference and bit-3 loop waveforms (own row) | 0.8 ps max | 1.13 ps (missed) | 6.16 ps at ss_hot, met at ff_cold only | comparator |
@@ -73,29 +73,30 @@ signoff/borlag.toml BENCH --corner CORNER`.
 
 The calibration current adds the routed sequencer's current (2.92 mA, from the flow's netlist and
 parasitics at the calibration clock rates, with assumed activities, so it is an estimate) to the
-simulated macro current (6.78 mA). The unrouted estimate of `make logic-power` (1.65 mA) is
-printed beside it. The loop runs at 1.19 GHz in the reference state and 0.96 GHz in the
-bit-3 state at tt, slower than planned, because the comparator's delay in the loop is about 327 ps
-at tt and 495 ps at ss_hot, and the drawn switch nodes add to the line's delay. The comparator bench drives
+simulated macro current (6.85 mA), in `signoff sim signoff/borlag.toml whole --corner tt` with the
+comparator's duty feedback. The unrouted estimate of `make logic-power` (1.69 mA) is printed
+beside it. The loop runs at 1.18 GHz in the reference state and 0.95 GHz in the
+bit-3 state at tt, slower than planned, because the comparator's delay in the loop is about 331 ps
+at tt (`signoff sim signoff/borlag.toml loop --corner tt`), and the drawn switch nodes add to the
+line's delay. The comparator bench drives
 the comparator with the reference and bit-3 sense waveforms of the loop bench at each corner
 (swing, 20 to 80% edges and period, typed into the deck from the runs it names). It judges the
 delay change between the two states (own row comparator_state_delay, 0.8 ps), over 3 dB of swing
 either side of each, and between the two periods. Other figures
 of the sparams bench at tt: RMS delay error against 12.5 ps steps 1.36 ps, and worst departure of
-any state from its 3 GHz delay over 0.5 to 6 GHz 12.65 ps. The loop and start-up figures come
-from 70 ns and 20 ns runs of the present comparator. A clean-clone CI run with the routed
-sequencer (commit 580b57b) passed with every figure of this page. It took 37.8 minutes on eight
-cores and 228 CPU minutes, over the 30 minutes and 180 CPU minutes that CI aims at, because the
-whole bench starts only after the 100 calibration runs and is the long pole. Two benches were
-then run at looser tolerances where their figures allow it. The whole bench judges counts of whole
-5 ns clock cycles and a mean current, and at a relative tolerance of 3e-3 (1e-3 before) its tt run
-took 9.5 minutes instead of 17, with the divided periods 0.15% longer and the current the same to
-four digits (`signoff sim signoff/borlag.toml whole --corner tt`). A clean-clone CI run with that
-change (commit c48c7f5) passed with the same figures in 28.2 minutes and 205 CPU minutes; its whole
-bench started 13.9 minutes in and ran 12.1 minutes. The start-up bench then went from 1e-4 to 1e-3
-with an 8 ps step limit instead of 4 ps, which halved its runs and moved the first edges by 0.3 ps
-and the offsets by 0.004 mV in samples 1 and 2 at tt
-(`signoff sim signoff/borlag.toml startup --corner tt --samples 2`).
+any state from its 3 GHz delay over 0.5 to 6 GHz 12.65 ps. The loop figures come from 70 ns
+runs and the start-up ones from 130 ns runs of the present comparator. CI is over the 30 minutes on eight cores and
+180 CPU minutes that it aims at: a clean-clone run of commit 7fbca76 took 34.6 minutes and about
+242 CPU minutes. Single-corner runs at tt put most of it in three benches, each run at five
+corners: the calibration bench (about 35 s of CPU for each of its 20 seeds), the startup bench
+(about 35 s for each of its 20 samples) and the loop bench (590 s). Three ways to shorten them
+were tried and not kept, because they moved figures for little time: KLU in place of Sparse
+(5% faster on the loop, slower on the start-up run, and singular pivots in the calibration
+bench at ss_hot), a 4 ps step limit in the loop bench (7% faster, bit-delay error 0.58 to
+0.63 ps at tt), and a 3 ps step limit in the comparator table of the calibration bench
+(no faster over 20 seeds, 0.79 to 1.94 ps at tt against 0.68 to 1.77 ps). The whole bench
+runs at a relative tolerance of 3e-3, and the start-up bench at 1e-3 with loose truncation
+limits.
 
 The startup bench enables the loop in each mismatch sample in the reference state, as the
 sequencer does, and steps it to bit 3, the state of the smallest sense swing, at 100 ns, once the

@@ -85,7 +85,7 @@ their best-case models at the fast ones.
 
 Every figure below comes from a whole `signoff run signoff/borlag.toml` of commit c4dc43f, which
 the clean-clone CI run (`bash .ci/run`) repeats on the commit that carries this page, except the
-bit-delay, start-up, comparator, calibrated-error and schematic-cell rows, which come from
+bit-delay, start-up, comparator, calibrated-error, calibration-current and schematic-cell rows, which come from
 `signoff sim` runs of their benches at each corner (README, Results). Its verdict
 is OPEN, because the rows below that are not met stand on the pending list. The run column names the bench and what it simulates:
 
@@ -126,7 +126,7 @@ RC extraction of the cells the reference-state loss misses 6.5 dB at every corne
 | Start-up to a settled oscillation | 20 ns max | 8.59 ns | 12.04 ns at ss_cold | met | loop |
 | Loop start-up with mismatch, 20 samples, reference held to 100 ns and bit 3 to 130 ns | 2 states | 2 in every sample | 2 in every sample | met | startup |
 | Calibration states completed by the whole circuit | 5 | 5 | tt only | met | whole |
-| Calibration current, macro and routed sequencer | 12 mA max | 9.70 mA | tt only | met | whole and flow |
+| Calibration current, macro and routed sequencer | 12 mA max | 9.77 mA | tt only | met | whole and flow |
 | Calibrated RMS delay error, 20 seeds, corrected | 5 ps max | 0.68 to 1.77 ps | 3.19 to 4.15 ps at ss_hot | met | calibration |
 | Model against transistors, state-15 group delay at 3 GHz | 3 ps max | 1.68 ps | 2.62 ps at ff_cold | met | model |
 | Comparator delay change over 3 dB of loop swing | 0.7 ps max | 5.64 ps | 30.78 ps at ss_hot | missed at every corner | comparator |
@@ -316,7 +316,7 @@ The routed current is taken at the typical corner
 with clk at 200 MHz and div_clk at 148 MHz (the tt reference loop of 846.8 ps divided by 8), with
 every net making 0.1 transitions a cycle and the control inputs static. It is an estimate, because
 the activity is assumed and not taken from a simulation. The calibration current row adds it to
-the macro's simulated 6.78 mA.
+the macro's simulated 6.85 mA (`signoff sim signoff/borlag.toml whole --corner tt`).
 
 ## Making the plots and Touchstone views
 

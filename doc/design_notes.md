@@ -599,6 +599,17 @@ chain" and "Slow coupling and a cleared start window on the four-pair chain").
   give -4.12 to +8.45 mV (same command with `--samples 20`), and a test holds an output that
   wakes after the triangle's peak.
 
+### CI time over its aim
+- Failed: a clean-clone CI run of commit 7fbca76 took 34.6 minutes on eight cores and about
+  242 CPU minutes, against 30 minutes and 180 CPU minutes.
+- Cause: the calibration and startup benches run 20 seeds or samples at five corners, about 35 s
+  of CPU each at tt, and the loop bench 590 s a corner (`signoff sim signoff/borlag.toml BENCH
+  --corner tt`). Device evaluation is nearly all of each run.
+- Tried and not kept: KLU (5% faster on the loop, slower on the start-up run, singular pivots in
+  the calibration bench at ss_hot), a 4 ps step limit in the loop bench (7% faster, bit-delay
+  error 0.58 to 0.63 ps at tt), and a 3 ps step limit in the calibration bench's comparator table
+  (no faster over 20 seeds at tt, RMS error 0.79 to 1.94 ps against 0.68 to 1.77 ps).
+
 ## Sequencer
 
 ### Block counter controls at 1.4 ns
