@@ -19,18 +19,28 @@ def supply():
     return float(text)
 
 
-def measure(bench):
+def measure(bench, folder=None):
+    """The bench's figures and notes from the files that its deck wrote in folder ($SIGNOFF_DIR by default)."""
+    folder = folder or run_folder()
     if bench == "sparams":
-        return sparams.measure(run_folder()), []
+        return sparams.measure(folder), []
     if bench == "p1db":
-        return p1db.measure(run_folder())
+        return p1db.measure(folder)
     if bench == "loop":
-        return loop.measure(run_folder(), supply())
+        return loop.measure(folder, supply())
     if bench == "loop_tone":
-        return loop.measure_tone(run_folder(), supply())
+        return loop.measure_tone(folder, supply())
     if bench == "startup":
-        return loop.measure_startup(run_folder(), supply())
+        return loop.measure_startup(folder, supply())
     raise MeasurementError(f"no measurement for bench '{bench}'")
+
+
+def report(values, notes):
+    """Print notes to stderr and figures as signoff reads them."""
+    for note in notes:
+        print(f"note: {note}", file=sys.stderr)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
 
 
 def main(arguments):
@@ -45,10 +55,7 @@ def main(arguments):
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for note in notes:
-        print(f"note: {note}", file=sys.stderr)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    report(values, notes)
     return 0
 
 

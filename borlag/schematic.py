@@ -15,21 +15,20 @@ import subprocess
 import sys
 from pathlib import Path
 
-from borlag import p1db, sparams
+from borlag import post
 from borlag.data import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC_CELLS = ("spdt", "dpdt")
+SCHEMATIC_BENCHES = ("sparams", "p1db")
 WIRES_OFF = ".param line_wires = 0"
 WIRES_ON = ".param line_wires = 1"
 
 
 def measure(bench, folder):
-    if bench == "sparams":
-        return sparams.measure(folder), []
-    if bench == "p1db":
-        return p1db.measure(folder)
-    raise MeasurementError(f"no schematic form of bench '{bench}'")
+    if bench not in SCHEMATIC_BENCHES:
+        raise MeasurementError(f"no schematic form of bench '{bench}'")
+    return post.measure(bench, folder)
 
 
 def deck(bench, header, netlist, root=ROOT):
@@ -73,10 +72,7 @@ def main(arguments):
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for note in notes:
-        print(f"note: {note}", file=sys.stderr)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    post.report(values, notes)
     return 0
 
 

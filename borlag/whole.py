@@ -8,6 +8,7 @@ from borlag.build import make
 from borlag.data import MeasurementError, read_vectors
 from borlag.flow import read_logic_estimate, read_routed_logic
 from borlag.loop import rising_edges
+from borlag.post import report
 
 STATES = ("ref", "b0", "b1", "b2", "b3")
 GATE_CYCLES = 8  # gate_short
@@ -138,10 +139,7 @@ def main():
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for note in notes:
-        print(f"note: {note}", file=sys.stderr)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    report(values, notes)
     return 0
 
 
