@@ -11,11 +11,10 @@ nets. The bench's own measurement then reads what the deck wrote.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from borlag import post
+from borlag import model, post
 from borlag.data import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,14 +46,7 @@ def deck(bench, header, netlist, root=ROOT):
 
 
 def run(bench, folder, header, netlist):
-    folder = Path(folder)
-    path = folder / f"{bench}_schematic.sp"
-    path.write_text(deck(bench, header, netlist))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{bench}_schematic.log").write_text(output)
-    if result.returncode or re.search(r"^\s*Error|error:|singular|timestep too small", output, re.M | re.I):
-        raise MeasurementError(f"ngspice failed on {path.name} (see {path.stem}.log)")
+    model.ngspice(folder, f"{bench}_schematic", deck(bench, header, netlist))
     return measure(bench, folder)
 
 
