@@ -286,21 +286,24 @@ rect m7 $ground_left [expr {-$term_y - 4.3}] $ground_right $top_edge
 
 set calshunt_x [expr {$c_left - 5.46}]
 set calshunt_y 12.8
+# The drain strap below and the source strap above are each about 1 um wide and run side by side
+# for 7.8 um, so they keep rule Mn.e's 0.24 um apart, not Mn.b's 0.21 um.
+set strap_half 0.12
 set link_left [expr {$c_left - 11.46}]
 set link_right [expr {$c_left - 9.96}]
 place sg13_lv_nmos xc $calshunt_x $calshunt_y "w 2.5 l 0.13 nf 16 m 1 guard 1 conn_gates 1 viadrn +45 viasrc -45"
 set first_c [stripe $calshunt_x 16 0]
 set last_c [stripe $calshunt_x 16 15]
-stack m3 m5 [expr {$first_c - 0.1}] [expr {$calshunt_y - 1.115}] [expr {$c_left - 0.3}] [expr {$calshunt_y - 0.105}]
-foreach layer {m3 m4 m5} {rect $layer [expr {$c_left - 0.3}] [expr {$calshunt_y - 1.115}] [expr {$c_left + 0.1}] [expr {$calshunt_y - 0.105}]}
+stack m3 m5 [expr {$first_c - 0.1}] [expr {$calshunt_y - 1.115}] [expr {$c_left - 0.3}] [expr {$calshunt_y - $strap_half}]
+foreach layer {m3 m4 m5} {rect $layer [expr {$c_left - 0.3}] [expr {$calshunt_y - 1.115}] [expr {$c_left + 0.1}] [expr {$calshunt_y - $strap_half}]}
 stripe_vias $calshunt_x 16 0 [expr {$calshunt_y - 0.9}] [expr {$calshunt_y - 0.3}]
-rect m3 $link_left [expr {$calshunt_y + 0.105}] [expr {$last_c + 0.1}] [expr {$calshunt_y + 1.115}]
+rect m3 $link_left [expr {$calshunt_y + $strap_half}] [expr {$last_c + 0.1}] [expr {$calshunt_y + 1.115}]
 stripe_vias $calshunt_x 16 1 [expr {$calshunt_y + 0.3}] [expr {$calshunt_y + 0.9}]
-stack m3 m5 $link_left [expr {$calshunt_y + 0.105}] $link_right [expr {$calshunt_y + 1.115}]
+stack m3 m5 $link_left [expr {$calshunt_y + $strap_half}] $link_right [expr {$calshunt_y + 1.115}]
 rect m2 [expr {$link_left - 1.1}] [expr {$calshunt_y + 1.37}] [expr {$first_c + 0.1}] [expr {$calshunt_y + 1.57}]
 via_stack m2 m3 [expr {$link_left - 0.95}] [expr {$calshunt_y + 1.47}] 0.6 0.25
 
-rect m5 $link_left [expr {$calshunt_y + 0.105}] $link_right [expr {$term_y + 2.9}]
+rect m5 $link_left [expr {$calshunt_y + $strap_half}] $link_right [expr {$term_y + 2.9}]
 stack m5 m6 $link_left [expr {$term_y + 0.9}] $link_right [expr {$term_y + 2.9}] 0.1
 
 # DRIVERS

@@ -202,6 +202,10 @@ device generators (`layout/dpdt.tcl`, `layout/spdt.tcl`, built by `make layout`)
 configuration of kind analog (`signoff/dpdt.toml`, `signoff/spdt.toml`) with DRC, LVS and one row:
 the on-resistance of a series switch through its drawn wiring, from an RC extraction, within 10%
 of the schematic's at every corner.
+The kit's KLayout deck keeps shielding on, so it does not report the wide-line spacing rules
+(M1.e, M1.f, Mn.e, Mn.f) between two lines that are both wide; `tests/test_layout_spacing.py`
+measures those four rules on Metal1 to Metal5 of both cells with shielding off, from the kit's
+rule values, and both cells meet them.
 
 - The DPDT is one switch block (two rows of 36 fingers, drain bus between the rows, source combs
   outside) placed four times in a ring, a, Maa, a2, Mba, b, Mbb, b2, Mab. Each RF net is a corner
@@ -230,11 +234,11 @@ the node capacitance at 3 GHz, RC extraction against the schematic):
 | DPDT | ss_cold | 4.437 ohm | 4.100 ohm | +8.23% | 418.7 fF | 271.9 fF |
 | DPDT | ff_cold | 3.132 ohm | 2.790 ohm | +12.24% (missed) | 398.4 fF | 254.0 fF |
 | DPDT | ff_hot | 4.183 ohm | 3.844 ohm | +8.81% | 414.2 fF | 269.8 fF |
-| SPDT | tt | 3.719 ohm | 3.488 ohm | +6.65% | 517.2 fF | 239.1 fF |
-| SPDT | ss_hot | 5.469 ohm | 5.242 ohm | +4.33% | 551.7 fF | 260.5 fF |
-| SPDT | ss_cold | 4.330 ohm | 4.100 ohm | +5.61% | 523.4 fF | 242.5 fF |
-| SPDT | ff_cold | 3.024 ohm | 2.790 ohm | +8.38% | 493.7 fF | 226.0 fF |
-| SPDT | ff_hot | 4.075 ohm | 3.844 ohm | +6.01% | 518.5 fF | 240.5 fF |
+| SPDT | tt | 3.719 ohm | 3.488 ohm | +6.65% | 516.9 fF | 239.1 fF |
+| SPDT | ss_hot | 5.469 ohm | 5.242 ohm | +4.33% | 551.4 fF | 260.5 fF |
+| SPDT | ss_cold | 4.330 ohm | 4.100 ohm | +5.61% | 523.1 fF | 242.5 fF |
+| SPDT | ff_cold | 3.024 ohm | 2.790 ohm | +8.38% | 493.4 fF | 226.0 fF |
+| SPDT | ff_hot | 4.075 ohm | 3.844 ohm | +6.01% | 518.3 fF | 240.5 fF |
 
 The DPDT's wiring adds about 0.34 ohm at every corner, half of it in contacts and vias, which is
 12% of the device at ff_cold, so that corner stays pending. The SPDT's calibration termination

@@ -273,11 +273,13 @@ periods, and prints the raw figures beside the corrected ones. Over the 20 seeds
 ## Drawn cells
 
 The DPDT and SPDT are drawn in Magic and pass DRC and LVS in their own configurations
-(`signoff run signoff/dpdt.toml` and `signoff run signoff/spdt.toml`, in the same CI job). Their
+(`signoff run signoff/dpdt.toml` and `signoff run signoff/spdt.toml`, in the same CI job). Both
+also meet the kit's wide-line spacing rules on Metal1 to Metal5 (M1.e, M1.f, Mn.e, Mn.f),
+measured with shielding off by `tests/test_layout_spacing.py`. Their
 areas are 3590 um2 (DPDT) and 5832 um2 (SPDT), and their whole wiring is 342 fF and 625 fF. In the
-line's capacitance-only extraction their nodes read 410 fF (DPDT) and 528 fF (SPDT) at tt
-(`signoff sim signoff/borlag.toml switch --corner tt`), the values that the inductors are sized
-from. The plots are drawn from the GDS that `make layout` writes.
+line's capacitance-only extraction their nodes read 415 fF (DPDT) and 532 fF (SPDT) at tt
+(`signoff sim signoff/borlag.toml switch --corner tt`); the inductors are sized from 410 and
+528 fF, which the nodes read before the merge kept every finger's fringe capacitance. The plots are drawn from the GDS that `make layout` writes.
 
 Magic's RC extraction of the same cells (`signoff extract signoff/dpdt.toml dpdt` and the same
 for spdt, the netlists handed to the sparams bench by `-D dpdt_pex=build/extracted/dpdt.spice
