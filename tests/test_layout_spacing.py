@@ -20,7 +20,8 @@ CELLS = ("spdt", "dpdt")
 METALS = ((8, "M1", "M1"), (10, "M2", "Mn"), (30, "M3", "Mn"), (50, "M4", "Mn"), (67, "M5", "Mn"))
 
 
-def rule_table():
+@pytest.fixture(scope="module")
+def rules():
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT is not set"
     path = (Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
@@ -29,12 +30,15 @@ def rule_table():
     return json.loads(path.read_text())["drc_rules"]
 
 
-def layout(cell):
-    path = ROOT / "build" / "layout" / f"{cell}.gds"
-    assert path.is_file(), f"{path} is missing (make layout)"
-    ly = kdb.Layout()
-    ly.read(str(path))
-    return ly
+@pytest.fixture(scope="module")
+def layouts():
+    read = {}
+    for cell in CELLS:
+        path = ROOT / "build" / "layout" / f"{cell}.gds"
+        assert path.is_file(), f"{path} is missing (make layout)"
+        read[cell] = kdb.Layout()
+        read[cell].read(str(path))
+    return read
 
 
 def wide_line_misses(ly, layer, space, width, run):
@@ -51,16 +55,15 @@ def wide_line_misses(ly, layer, space, width, run):
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("layer,name,prefix", METALS)
 @pytest.mark.parametrize("suffix", ("e", "f"))
-def test_wide_line_space(cell, layer, name, prefix, suffix):
-    rules = rule_table()
+def test_wide_line_space(rules, layouts, cell, layer, name, prefix, suffix):
     key = f"{prefix}_{suffix}"
     space, width, run = (float(rules[key]), float(rules[f"{key}_w"]), float(rules[f"{key}_cr"]))
-    misses = wide_line_misses(layout(cell), layer, space, width, run)
+    misses = wide_line_misses(layouts[cell], layer, space, width, run)
     assert not misses, (f"{cell} {name}.{suffix}: {len(misses)} spaces under {space} um beside "
                         f"a line wider than {width} um over more than {run} um: {misses[:4]}")
 
 
-def test_finds_a_narrow_gap_between_wide_lines():
+def test_finds_a_narrow_gap_between_wide_lines(rules):
     """Two 1 um lines 0.21 um apart over 8 um: Mn.e's 0.24 um is missed."""
     ly = kdb.Layout()
     ly.dbu = 0.001
@@ -68,7 +71,6 @@ def test_finds_a_narrow_gap_between_wide_lines():
     m3 = ly.layer(30, 0)
     top.shapes(m3).insert(kdb.DBox(0.0, 0.0, 8.0, 1.0))
     top.shapes(m3).insert(kdb.DBox(0.0, 1.21, 8.0, 2.21))
-    rules = rule_table()
     misses = wide_line_misses(ly, 30, rules["Mn_e"], rules["Mn_e_w"], rules["Mn_e_cr"])
     assert misses
     top.shapes(m3).clear()
